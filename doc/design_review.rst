@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, by reviewers
+who worked concrete cases through it by hand. A second reading of the plan later added
+cases S1 to S4. The table keeps each finding with its failing case, its severity, the fix
+taken (or the reason for none) and the test or run that now covers it. Every run named
+here is part of ``signoff run signoff/masvarel.toml`` unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - slow_cold, T = 0: a bias MIM of ten times the legs' gates fed from a 50 uA diode gives
+       a 4 ns bias line, so the tail is still 1% off after 16 ns and the read window sees an
+       unsettled tail.
+     - high
+     - IREF is 100 uA and the bias MIM is 24 um square, tau near 1 ns. The leg gate switches
+       are wide, because at 1.08 V and -40 C a narrow transmission gate left the legs' gates
+       relaxing with tau near 5 ns after the tank started.
+     - Every transient (osc, tune) prints the tail current over its read window and its drift
+       between the two halves (``itail_drift_pct``, ``itail_drift_pct_worst``).
+   * - R2
+     - tune, band 15, CTRL 1.0 V, typical: the tank's common mode drops 0.4 V at EN and pulls
+       the varactor node X below VSS. A 20 kOhm hold leaves X at -0.17 V in the read window.
+     - high
+     - X is held to VSS by a 1u/0.26u NMOS, about 1 kOhm, R x C_X under 2 ns at typical.
+     - osc and tune print the drift of V(X) over the read window (``x_drift_mv``); every
+       frequency reading fails unless its last two 10-period windows agree within 1 MHz; the
+       startup bench changes band while running and prints ``x_settle_ns``.
+   * - R3
+     - band 8, typical: the summed losses give Q of 8.7, so 0.6 V needs tail code 6 of 7 and
+       the trim cannot cover a low Rp.
+     - high
+     - Pull devices are long and narrow (at least 150 kOhm), the core L is 0.3 um (NMOS) and
+       0.2 um (PMOS), and the tail unit was set from the first AC tank run.
+     - bench/tank_ac.sp (Q at bands 0, 8 and 15, run by signoff as a bench without a row);
+       the trim bench prints the chosen tail code at every corner.
+   * - R4
+     - 85 C, Q 8.7: the phase-noise estimate leaves out tail noise and the FM conversion of
+       tail, X-hold and CTRL noise, so the stretch margin is 1.7 dB, not 6.
+     - medium
+     - Belongs to the model, which is not built yet. The CTRL source in every bench is
+       1 kOhm with 20 pF.
+     - Not covered yet: the model rows stand in signoff/pending.
+   * - R5
+     - every band: comparing the model with transistors at 0.6 V puts the reference about
+       0.7% above the band centre.
+     - medium
+     - Belongs to the model, which is not built yet. The tune bench already reads both ends
+       of every band, so the band centre is their mean.
+     - Not covered yet: model_agreement stands in signoff/pending.
+   * - R6
+     - startup, slow_cold, T = 0: a 1 mV .ic held through the operating point stores 0.78 mA
+       in the inductor, so start-up reads 1 to 2 ns fast.
+     - medium
+     - No .ic is used. At EN a 20 ps differential step through 2.2 fF on each tank node puts
+       about 1 mV across the tank with no inductor current.
+     - The startup bench prints the first-period amplitude (``first_peak_b0_mv``,
+       ``first_peak_b15_mv``).
+   * - R7
+     - slow_cold, band 0, CTRL 1.0 V: flat band near -0.99 V leaves the varactor barely out
+       of depletion, and about 10% of the fine range is lost.
+     - medium
+     - The C-V was measured at all three corners before the series array was sized.
+     - bench/varactor_cv.sp at every corner; band_overlap at slow_cold in the tune bench.
+   * - R8
+     - fast_hot, band 0: off switch terminals follow the tank through the MIMs and reach
+       1.56 V gate to drain against the kit's 1.5 V.
+     - medium
+     - None needed so far: the osc bench reads the off switches' peak below 1.5 V at every
+       corner (1.49 V at fast_hot before trim, tail code 4). The VOFF rail stays the fix if a
+       later change lifts it.
+     - The osc bench prints ``off_stress_v``.
+   * - R9
+     - tune at 1 ps steps and 288 transients: 45 to 60 minutes of CI.
+     - high
+     - The step is 4 ps (T/50). Its systematic frequency error against a 1 ps step was
+       measured once at typical. Runs are 15 ns, and 25 ns only where the supply is 1.08 V.
+     - The README gives the wall time of the last whole CI run.
+   * - S1
+     - startup, slow_cold, T = 0: if the oscillator never starts, the 1 mV envelope decays
+       and t90 reads near 0 ns, so the start-up row passes on a dead part.
+     - high
+     - The t90 reading fails unless the envelope at 40 ns is above 0.2 V and within 1% of
+       its value at 35 ns.
+     - tests/test_meas.py (a decaying envelope and a still-growing envelope both fail); the
+       startup bench at slow_cold.
+   * - S2
+     - trim, slow_cold: a band picked at CTRL 0.6 V alone can sit 0.5 step below 4.9 GHz with
+       too little fine range above it, so the loop cannot lock.
+     - medium
+     - The trim accepts a band only if 4.9 GHz lies between its frequencies at CTRL 0.2 V and
+       1.0 V with 10% of that span to spare at each end, and fails otherwise.
+     - tests/test_trim.py with tests/cases/trim_saturating.csv; the trim bench at every
+       corner.
+   * - S3
+     - trim, slow_cold: the bench trimmed again at each corner, so swing_trimmed passed with
+       codes that a part trimmed once on the tester does not hold.
+     - medium
+     - The trim bench picks the codes at 27 C and 1.2 V on the corner's process, then
+       measures swing and power with those codes at the corner's own temperature and supply.
+     - The trim bench at every corner prints the codes it picked and the swing at the corner.
+   * - S4
+     - band search with the loop closed: CTRL moves while bands are counted, so the search can
+       turn the wrong way.
+     - medium
+     - Belongs to the control logic, which is not built yet. Its description requires an
+       output that opens the loop and holds CTRL at a stated voltage until the last count,
+       with the filter's settling in the wait, both modelled in the logic bench.
+     - Not covered yet: the logic rows stand in signoff/pending.

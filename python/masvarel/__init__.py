@@ -1,0 +1,1 @@
+# Masvarel measurement and trim

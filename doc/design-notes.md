@@ -1,0 +1,70 @@
+# Design notes
+
+Each failure met while building the circuit is kept here with its cause and fix, and each
+attempt at a row that is still missed. Figures are from the schematic, run with
+`signoff sim signoff/masvarel.toml BENCH --corner CORNER` unless a note says otherwise.
+
+## Failures and fixes
+
+### Band 8 far above the range
+The first whole-circuit run put band 8 at 5.35 GHz at typical. The fixed capacitance that the
+transient sees from the core, the buffers and the arrays' off units was well below the plan's
+estimate. The coarse array's base MIM pair was raised to 10.6 um square, and later trimmed to
+8.5 um square when the core was widened (below).
+
+### Kvco ratio across bands
+With 10 fF series units the array's own AC bench gave a Kvco ratio of 1.51 between band 0 and
+band 15, too close to the specification's 1.8 once mismatch and corners are added. The unit is
+17 fF (3.3 um square), which levels the series coupling against the parallel array.
+
+### Coarse switch loss
+A 15 um coarse switch added 0.26 mS of loss in band 15 (array AC bench). The unit switch is
+24 um, which brings the array's share of the Q budget back under the plan's figure.
+
+### Pull devices below 150 kOhm
+The first pull-down on the coarse units, 0.15/6 um, was under 150 kOhm at fast_hot. Its length
+is 10 um.
+
+### X hold time constant
+With the X hold at L = 0.3 um the array bench read R x C_X of 2.02 ns with every unit on. L is
+0.26 um, under 2 ns.
+
+### Buffer output short of VDD
+At P/N = 1.5 in the second inverter the outputs stopped 0.17 V short of VDD at 4.9 GHz in the
+osc bench (drive 88% at typical). The second stage is P/N = 2.
+
+### Slow, cold headroom in the core
+The first core (NMOS 40/0.3 um, PMOS 96/0.2 um) passed 0.41 to 0.45 mA at slow_cold with the
+tail fully crushed (V(TAIL) 21 mV), with V_GS 0.50 V (N) and 0.56 V (P) against thresholds of
+0.42 V and 0.48 V. Each pair's gm was 3.4 to 3.6 mS, where start-up needs their sum above
+2/Rp, about 7.1 mS at Rp = 280 Ohm. The tail can't help, because the stack's thresholds take
+the whole 1.08 V. Band 15 did not start at all. A DC run of the stack at slow_cold showed the
+PMOS is the weaker device: 1.9 uA/um at V_SG = 0.55 V against 14.7 uA/um for the NMOS at
+V_GS = 0.53 V, with both lengths already at the best current per width. The core was widened
+1.5 times (NMOS 60 um, PMOS 144 um): 0.61 mA and 5.1 to 5.3 mS each. Forward body bias of the
+PMOS n-well, from a MOS divider below VDD, is the next step if more is needed.
+
+### Tail leg gates relaxing slowly
+With 6/12 um transmission gates between the bias line and the leg gates, the tail current at
+slow_cold rose 25% as the tank started and took about 5 ns to relax. The legs' C_gd kicks their
+gates, and at 1.08 V and -40 C both halves of the gate sit near threshold, so the gate is a high
+resistance. The gates are four times wider (24/48 um on the always-on legs), which brings the
+relaxation under the 1.5 ns of the bias line.
+
+### Buffer bias after enable
+At EN the tank's common mode falls from 0.99 V to about 0.53 V, and the buffer's input gate
+follows through the coupling MIM. With a 0.15/1 um feedback device and 0.39 pF the bias had not
+returned after 25 ns at slow_cold, and the outputs spanned 18.6% of VDD. The feedback device is
+0.3/0.5 um (about 25 kOhm at typical) and the MIM 0.22 pF: the bias returns within 10 ns of the
+oscillation's start at slow_cold.
+
+### Buffer first stage at slow_cold
+With the bias fixed, the outputs spanned 88% of VDD at slow_cold. A wider PMOS in the second
+stage made it worse (77%), because the first stage could not drive the extra gate. The first
+stage is 1.5 times wider (6.3/4.2 um): 93.6%.
+
+### Transients too short at slow_cold
+At slow_cold the oscillation needs about 14 ns to grow from 1 mV, and V(X) then relaxes with
+tau near 2.5 ns. A 15 ns read failed as unsettled (frequency windows 7 MHz apart), and 21 ns
+still gave 3 MHz. The osc bench and the trim's corner reading run 25 ns. The tune bench runs
+25 ns where the supply is below 1.1 V and 15 ns elsewhere, which keeps CI inside its time.
