@@ -10,9 +10,11 @@ option method=gear
 set wr_singlescale
 set wr_vecnames
 
-* 15 ns settles the read window where the supply is 1.2 V or more; the slow, cold corner at
-* 1.08 V starts slowest and needs 25 ns (osc bench at slow_cold)
-let tstop = 15.1n
+* 18 ns settles the read window where the supply is 1.2 V or more. At 15 ns the top bands at
+* CTRL 0.2 V read up to 1.17 MHz apart in the mismatch samples at typical, while X relaxed from
+* its 24 mV peak at start-up with tau near 1.7 ns. The slow, cold corner at 1.08 V starts
+* slowest and needs 25 ns (osc bench at slow_cold).
+let tstop = 18.1n
 if @vdd[dc] < 1.1
   let tstop = 25.1n
 end

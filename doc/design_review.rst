@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by reviewers
-who worked concrete cases through it by hand. A second reading of the plan later added
-cases S1 to S4. The table keeps each finding with its failing case, its severity, the fix
-taken (or the reason for none) and the test or run that now covers it. Every run named
-here is part of ``signoff run signoff/masvarel.toml`` unless it says otherwise.
+The plan's review worked concrete cases through the plan by hand before design work began
+(R1 to R9), and a second reading of the plan added cases S1 to S4. Neither was simulated.
+Each case on a part that is built was then run here on the shortest bench that shows it,
+and the cases on the model and the control logic wait for those parts. The table keeps each
+finding with its failing case, its severity, the fix taken (or the reason for none) and the
+test or run that now covers it. Every run named here is part of
+``signoff run signoff/masvarel.toml`` unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -113,5 +115,6 @@ here is part of ``signoff run signoff/masvarel.toml`` unless it says otherwise.
      - medium
      - Belongs to the control logic, which is not built yet. Its description requires an
        output that opens the loop and holds CTRL at a stated voltage until the last count,
-       with the filter's settling in the wait, both modelled in the logic bench.
+       with the filter's settling in the wait, both modelled in the logic bench (the
+       Control logic page, Band search).
      - Not covered yet: the logic rows stand in signoff/pending.

@@ -55,8 +55,11 @@ XCB B LN cap_cmim w=6.1u l=6.1u
 XMS A ON B VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  $ 26 Ohm, array loss under 0.2 mS at band 8; off state keeps on/off above 4
 
 * hold A and B at VSS when on
-XMNA A ON VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ over 150 kOhm at every corner
-XMNB B ON VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* With the switch on, A and B sit at its midpoint and swing about 2% of the tank, so these can be
+* short: 0.15u/10u (over 150 kOhm) left A near 1 V for tens of ns after a band change, the switch
+* stayed half on and the oscillation died at slow_cold (startup bench). Off, they see no gate drive.
+XMNA A ON VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ about 8 kOhm: A settles in about 1 ns, loss equal to over 5 MOhm across the tank
+XMNB B ON VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * hold A and B at VDD when off
 * These see the whole swing of A and B, so their length sets most of the bias loss.

@@ -30,7 +30,7 @@ def _tank(table):
     return table["time"], table["v(lp)"] - table["v(ln)"]
 
 
-def _read_window(t, differential, periods=READ_PERIODS):
+def read_window(t, differential, periods=READ_PERIODS):
     # read window is the last 2 x 10 periods, halves compared for drift
     frequency = meas.frequency(t, differential, periods=periods)
     t_to = float(t[-1])
@@ -58,7 +58,7 @@ def osc(folder):
     vdd = _vdd()
 
     # frequency and swing
-    frequency, t_from, t_mid, t_to = _read_window(t, differential)
+    frequency, t_from, t_mid, t_to = read_window(t, differential)
     _say("freq_ghz", frequency / 1e9)
     _say("swing_v", meas.swing(t, differential, periods=READ_PERIODS))
 
@@ -90,7 +90,7 @@ def tune(folder):
         for end, frequencies in ends.items():
             table = meas.read_wrdata(folder / f"tune_b{band}_c{end}.txt")
             t, differential = _tank(table)
-            frequency, t_from, t_mid, t_to = _read_window(t, differential)
+            frequency, t_from, t_mid, t_to = read_window(t, differential)
             frequencies.append(frequency)
             _say(f"f_b{band:02d}_c{end.replace('.', 'p')}_ghz", frequency / 1e9)
             for name, value in settle_figures(table, t, t_from, t_mid, t_to).items():
@@ -124,7 +124,7 @@ def startup(folder):
         _say(f"first_peak_b{band}_mv", first * 1e3)
         value = meas.t90(t, differential, t_enable, t_final=t_enable + 40e-9, t_check=t_enable + 35e-9)
         _say(f"t90_b{band}_ns", value * 1e9)
-        times.append(value)
+        times.append(value * 1e9)
     _say("t90_ns", max(times))
 
     # band change from 0 to 15 while running

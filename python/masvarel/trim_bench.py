@@ -9,14 +9,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from masvarel import meas, trim  # noqa: E402
-from masvarel.post import READ_PERIODS  # noqa: E402
+from masvarel.post import READ_PERIODS, read_window, settle_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 TESTER_TEMP = 27
 TESTER_VDD = 1.2
 ENABLE = 0.1e-9
-TESTER_STOP = "15.1n"  # settled at the tester's 27 C and 1.2 V on every process corner
+TESTER_STOP = "18.1n"  # settled at the tester's 27 C and 1.2 V on every process corner, as in the tune bench
 PART_STOP = "25.1n"  # the slow, cold corner needs 24 ns to settle, as in the osc bench
+LEGS = " ".join(f"@n.xdut.xtail.xml{k}.nsg13_lv_nmos[ids]" for k in range(1, 16))
+TAIL_SUM = " + ".join(LEGS.split())
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -71,11 +73,15 @@ class Transistors:
 .param {settings} ctrl={ctrl}
 .control
 option method=gear
-save v(lp) v(ln) i(vdd)
+save v(lp) v(ln) i(vdd) v(xdut.xseries.xp) v(xdut.xseries.xn)
+save {LEGS}
 tran 4p {self.stop} 0 4p
+let itail = {TAIL_SUM}
+let xp = v(xdut.xseries.xp)
+let xn = v(xdut.xseries.xn)
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(lp) v(ln) i(vdd)
+wrdata {name}.txt v(lp) v(ln) i(vdd) itail xp xn
 .endc
 .end
 """
@@ -87,9 +93,10 @@ wrdata {name}.txt v(lp) v(ln) i(vdd)
             raise RuntimeError(f"ngspice failed on {name}, see {name}.log")
         table = meas.read_wrdata(self.folder / f"{name}.txt")
         t, differential = table["time"], table["v(lp)"] - table["v(ln)"]
-        frequency = meas.frequency(t, differential, periods=READ_PERIODS)
+        frequency, t_from, t_mid, t_to = read_window(t, differential)
         swing = meas.swing(t, differential, periods=READ_PERIODS)
         power = meas.power(t, table["i(vdd)"], self.vdd, frequency, periods=READ_PERIODS)
+        self.settle = settle_figures(table, t, t_from, t_mid, t_to)
         return frequency, swing, power
 
 
@@ -116,6 +123,10 @@ def main():
     print(f"freq_ghz = {frequency / 1e9:.6g}")
     print(f"swing_v = {swing:.6g}")
     print(f"power_mw = {power * 1e3:.6g}")
+
+    # tail current and X over the part's read window
+    for key, value in part.settle.items():
+        print(f"{key} = {value:.6g}")
     return 0
 
 

@@ -10,7 +10,7 @@ attempt at a row that is still missed. Figures are from the schematic, run with
 The first whole-circuit run put band 8 at 5.35 GHz at typical. The fixed capacitance that the
 transient sees from the core, the buffers and the arrays' off units was well below the plan's
 estimate. The coarse array's base MIM pair was raised to 10.6 um square, and later trimmed to
-8.5 um square when the core was widened (below).
+8.5 um square and then 5.5 um square as the core was widened twice (below).
 
 ### Kvco ratio across bands
 With 10 fF series units the array's own AC bench gave a Kvco ratio of 1.51 between band 0 and
@@ -67,4 +67,43 @@ stage is 1.5 times wider (6.3/4.2 um): 93.6%.
 At slow_cold the oscillation needs about 14 ns to grow from 1 mV, and V(X) then relaxes with
 tau near 2.5 ns. A 15 ns read failed as unsettled (frequency windows 7 MHz apart), and 21 ns
 still gave 3 MHz. The osc bench and the trim's corner reading run 25 ns. The tune bench runs
-25 ns where the supply is below 1.1 V and 15 ns elsewhere, which keeps CI inside its time.
+25 ns where the supply is below 1.1 V and less elsewhere (next note), to save CI time.
+
+### Band 15 slow to start at slow_cold
+With the core at NMOS 60 um and PMOS 144 um, band 15 at tail code 0 still started too slowly
+for the specification's 20 ns at slow_cold (startup bench). The core is NMOS 80 um and
+PMOS 216 um. Its extra capacitance moved band 8 down, so the coarse array's base MIM pair went
+from 8.5 to 5.5 um square, and the tail unit went from 153 to 117 uA (legs 7/0.3 um) to keep
+tail code 4 near 0.6 V of swing at typical.
+
+### Buffer drive at slow_cold
+After the core change the outputs spanned only 75.5% of VDD at slow_cold (osc bench), against
+the specification's 90%. The buffer alone (buf_tran bench, 0.3 V a side at 4.9 GHz) gave
+62.8%. Three-stage chains were tried and were worse (12 to 42% in buf_tran), and the cause
+was not found. Doubling both stages with the same P/N ratio in each (first stage 18.8/12.6 um,
+second 18.8/9.4 um) gave 96.5% in buf_tran and 112% in the osc bench at slow_cold. The
+feedback loop keeps 60.5 deg of phase margin at slow_cold (bufloop bench).
+
+### Band change collapsed the oscillation at slow_cold
+The startup bench's change from band 0 to band 15 at 20 ns left the frequency reading
+unsettled. A run that saved every node showed why. The coarse units' ON pull-downs were
+0.15/10 um, above 150 kOhm, so the switch nodes A and B discharged from VDD with a time
+constant of tens of ns. The switch saw about 0.08 V of gate drive at first, and as A fell
+through 0.5 to 0.7 V it was half on and lossy, so the swing fell from 0.68 V to 6 mV between
+36 and 48 ns before it grew again. With the switch on, A and B sit at its midpoint and swing
+about 2% of the tank, so the 150 kOhm rule does not apply to the ON pull-downs. They are
+0.3/0.5 um, about 8 kOhm, and X now settles 9.9 ns after the change at slow_cold
+(``x_settle_ns``). The OFF pull-ups, which see the whole swing, keep their length.
+
+### Start-up margin at slow_cold
+t90 in band 15 at tail code 0 rose from 18.1 to 19.6 ns at slow_cold after the buffer and
+pull-down changes (startup bench), against the specification's 20 ns. The row is met with
+2% to spare. Band 0 starts in 10.6 ns. Band 15 is slow because its larger capacitance and
+the ON switches' series loss leave the least net negative conductance at tail code 0.
+
+### Tune readings unsettled at typical
+With 15 ns runs at typical, two of the six mismatch samples failed the tune bench as
+unsettled: bands 13 to 15 at CTRL 0.2 V read up to 1.17 MHz apart over their last two
+10-period windows. X rises to about 24 mV as the oscillation starts and then relaxes with
+tau near 1.7 ns (the X hold), and at CTRL 0.2 V the top bands are the most sensitive to X.
+The tune bench and the trim's tester readings run 18 ns where the supply is 1.2 V or more.
