@@ -107,3 +107,12 @@ unsettled: bands 13 to 15 at CTRL 0.2 V read up to 1.17 MHz apart over their las
 10-period windows. X rises to about 24 mV as the oscillation starts and then relaxes with
 tau near 1.7 ns (the X hold), and at CTRL 0.2 V the top bands are the most sensitive to X.
 The tune bench and the trim's tester readings run 18 ns where the supply is 1.2 V or more.
+
+### Operating point failed in one mismatch sample
+At slow_cold, mismatch sample 5, the tune bench's operating point for band 0 at CTRL 1.0 V
+failed with a singular matrix at an off series unit's switch node, through gmin and source
+stepping. Extra shunt conductance (gmin up to 1e-10 S, rshunt down to 1 GOhm), KLU and a
+looser pivot did not help, and the same device alone solves at every bias. A starting guess
+for that node at VDD did. The benches now start every switch node where its bit puts it
+(.nodeset in bench/stimulus.sp), which guides Newton's first step and leaves the solution as
+it was. The cause inside the solver was not found.
