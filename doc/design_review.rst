@@ -33,9 +33,11 @@ test or run that now covers it. Every run named here is part of
        the varactor node X below VSS. A 20 kOhm hold leaves X at -0.17 V in the read window.
      - high
      - X is held to VSS by a 1u/0.26u NMOS, about 1 kOhm, R x C_X under 2 ns at typical.
-     - osc and tune print the drift of V(X) over the read window (``x_drift_mv``); every
-       frequency reading fails unless its last two 10-period windows agree within 1 MHz; the
-       startup bench changes band while running and prints ``x_settle_ns``.
+     - osc, tune and trim print the drift of V(X) over the read window (``x_drift_mv``);
+       every frequency reading fails unless its last two 10-period windows agree within
+       1 MHz; the startup bench changes band from 0 to 15 while running and prints
+       ``x_settle_ns`` (9.9 ns at slow_cold, after the coarse units' ON pull-downs were made
+       strong, as the design notes record).
    * - R3
      - band 8, typical: the summed losses give Q of 8.7, so 0.6 V needs tail code 6 of 7 and
        the trim cannot cover a low Rp.
@@ -77,14 +79,16 @@ test or run that now covers it. Every run named here is part of
        1.56 V gate to drain against the kit's 1.5 V.
      - medium
      - None needed so far: the osc bench reads the off switches' peak below 1.5 V at every
-       corner (1.49 V at fast_hot before trim, tail code 4). The VOFF rail stays the fix if a
-       later change lifts it.
+       corner (1.49 V at fast_hot, band 8, tail code 4). The margin is small, and a negative
+       rail for the off gates stays the fix if a later change lifts it.
      - The osc bench prints ``off_stress_v``.
    * - R9
      - tune at 1 ps steps and 288 transients: 45 to 60 minutes of CI.
      - high
      - The step is 4 ps (T/50). Its systematic frequency error against a 1 ps step was
-       measured once at typical. Runs are 15 ns, and 25 ns only where the supply is 1.08 V.
+       measured once at typical on the first whole circuit: 5.8 MHz (0.12%) low. Tune runs
+       are 18 ns, and 25 ns only where the supply is 1.08 V, and ``signoff run`` draws the
+       tune bench's six mismatch samples at typical only.
      - The README gives the wall time of the last whole CI run.
    * - S1
      - startup, slow_cold, T = 0: if the oscillator never starts, the 1 mV envelope decays

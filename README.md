@@ -46,15 +46,40 @@ unit above eight always-on units, and EN starts the tail. The control voltage CT
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated
-wire loads, not an extracted layout), run with
-`signoff sim signoff/masvarel.toml BENCH --corner CORNER`. The same benches run inside
-`signoff run`, which judges them against the specification's limits.
+wire loads, not an extracted layout). The table is the last whole CI run,
+`signoff run signoff/masvarel.toml`, which writes the same figures to
+build/signoff/masvarel/spec/values.csv and judges them against the specification's limits.
+A single bench at one corner runs with `signoff sim signoff/masvarel.toml BENCH --corner CORNER`.
 
-RESULTS_TABLE
+| Row | Figure | typical | slow_cold | fast_hot | Limit | Bench |
+|---|---|---|---|---|---|---|
+| function_typical | band 8 frequency, GHz | 4.902 | | | 4.75 to 5.05 at typical | osc |
+| function | output span at the divider, % of VDD | 108.7 | 112.2 | 104.8 | at least 90 | osc |
+| coverage_low | lowest frequency, GHz | 4.497 | 4.477 | 4.495 | at most 4.75 | tune |
+| coverage_high | highest frequency, GHz | 5.379 | 5.476 | 5.263 | at least 5.05 | tune |
+| band_overlap | least overlap, % of step | 129.4 | 112.6 | 134.4 | at least 30 | tune |
+| band_overlap_mismatch | least overlap of 6 samples, % of step | 128.2 | | | at least 30 | tune |
+| kvco_ratio | largest over smallest Kvco | 1.248 | 1.325 | 1.159 | at most 1.8 | tune |
+| swing_trimmed | differential peak swing, V | 0.594 | 0.566 | 0.597 | 0.54 to 0.66 | trim |
+| power | supply power with trimmed codes, mW | 3.39 | | | at most 8 at typical | trim |
+| startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 19.6 | | at most 20 at slow_cold | startup |
+| buffer_stability | phase margin of the bias loop, deg | 69.8 | 60.5 | 78.0 | at least 45 | bufloop |
 
-Nothing is signed off yet. The model's rows, the control logic's rows, the three layouts and
-the planted faults that need them are not built, and they stand in signoff/pending with every
-row still missed.
+The trim picked band 7 and tail code 3 at 27 C and 1.2 V on every process corner, and the
+swing and power above are those codes at the corner's own temperature and supply.
+`signoff run` draws its six mismatch samples at typical. Single-corner runs with
+`signoff sim` also drew them at the other corners: at fast_hot the least overlap was 133.4%,
+and at slow_cold five samples gave at least 111.9% while the sixth stopped in its operating
+point, before the fix in the design notes (Operating point failed in one mismatch sample).
+The off switches' peak gate-to-drain voltage is 1.40 V at
+typical, 1.27 V at slow_cold and 1.49 V at fast_hot, under the kit's 1.5 V (osc bench). In the
+startup bench, band 0 starts in 10.6 ns and band 15 in 19.6 ns at slow_cold, with first-period
+amplitudes of 1.10 and 0.73 mV, and after a change from band 0 to band 15 X settles in 9.9 ns.
+
+Nothing is signed off yet, and the verdict is SIGNOFF OPEN. The model's rows, the control
+logic's rows, the three layouts and the planted faults that need them are not built, and they
+stand in signoff/pending. The stretch row for phase noise is printed as not measured and
+gates nothing. Start-up at slow_cold is met with only 2% to spare, on the schematic.
 
 ## Running it
 
@@ -70,9 +95,10 @@ make osc     # the oscillator at typical: prints frequency, swing and power
 make test    # the measurement and trim tests (pytest)
 ```
 
-`make signoff` runs the whole sign-off as CI does (.ci/run). The last whole CI run took
-CI_WALL on 8 cores, against an aim of 30 minutes, and most of that is the tune bench's
-32 transients at every corner and mismatch sample.
+`make signoff` runs `signoff run` on the configuration, and .ci/run is the whole of CI: it
+installs what it uses, runs the tests and then `signoff run`. The last whole CI run took
+CI_WALL on 8 cores, against an aim of 30 minutes. Most of it is the tune bench, which runs
+32 transients at each corner and at each of six mismatch samples at typical.
 
 ## Benches
 
