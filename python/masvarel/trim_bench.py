@@ -96,8 +96,7 @@ wrdata {name}.txt v(lp) v(ln) i(vdd) itail xp xn
         frequency, t_from, t_mid, t_to = read_window(t, differential)
         swing = meas.swing(t, differential, periods=READ_PERIODS)
         power = meas.power(t, table["i(vdd)"], self.vdd, frequency, periods=READ_PERIODS)
-        self.settle = settle_figures(table, t, t_from, t_mid, t_to)
-        return frequency, swing, power
+        return frequency, swing, power, settle_figures(table, t, t_from, t_mid, t_to)
 
 
 def main():
@@ -109,7 +108,7 @@ def main():
     tester = Transistors(folder, TESTER_TEMP, TESTER_VDD, TESTER_STOP, "tester")
 
     def read(band, tail, ctrl):
-        frequency, swing, _ = tester.run(band, tail, ctrl)
+        frequency, swing, _, _ = tester.run(band, tail, ctrl)
         return trim.Reading(frequency, swing)
 
     result = trim.trim(read)
@@ -119,13 +118,13 @@ def main():
 
     # measure the trimmed part at this corner's own temperature and supply
     part = Transistors(folder, temp, vdd, PART_STOP, "part")
-    frequency, swing, power = part.run(result.band, result.tail, trim.CTRL_MID)
+    frequency, swing, power, settle = part.run(result.band, result.tail, trim.CTRL_MID)
     print(f"freq_ghz = {frequency / 1e9:.6g}")
     print(f"swing_v = {swing:.6g}")
     print(f"power_mw = {power * 1e3:.6g}")
 
     # tail current and X over the part's read window
-    for key, value in part.settle.items():
+    for key, value in settle.items():
         print(f"{key} = {value:.6g}")
     return 0
 

@@ -1,0 +1,72 @@
+# Bench figure tests
+
+import numpy as np
+import pytest
+
+from masvarel import post
+from masvarel.meas import MeasurementError
+
+STEP = 4e-12
+FREQ = 5e9
+ENABLE = 0.1e-9
+
+
+def write(path, columns):
+    # write a table as ngspice's wrdata does with wr_singlescale and wr_vecnames
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as out:
+        out.write(" ".join(f"{name:<16}" for name in names) + "\n")
+        for row in rows:
+            out.write(" ".join(f"{value: .8e}" for value in row) + "\n")
+
+
+def start(tau, stop=40.6e-9):
+    # 1 mV at enable, growing with tau to a 0.5 V differential peak
+    t = np.arange(int(round(stop / STEP)) + 1) * STEP
+    amplitude = np.minimum(0.5, 1e-3 * np.exp(np.clip(t - ENABLE, 0, None) / tau))
+    differential = amplitude * np.sin(2 * np.pi * FREQ * t + 0.3)
+    return {"time": t, "v(lp)": 0.6 + differential / 2, "v(ln)": 0.6 - differential / 2}
+
+
+def change(tau_x=1e-9, stop=40.1e-9):
+    # steady tank, X kicked by 20 mV at the 20 ns band change and relaxing with tau_x
+    t = np.arange(int(round(stop / STEP)) + 1) * STEP
+    differential = 0.6 * np.sin(2 * np.pi * FREQ * t + 0.3)
+    x = np.where(t > 20e-9, 0.02 * np.exp(-(t - 20e-9) / tau_x), 0.0)
+    return {"time": t, "v(lp)": 0.6 + differential / 2, "v(ln)": 0.6 - differential / 2, "xp": x, "xn": x}
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+
+def expected_t90(tau):
+    return ENABLE * 1e9 + tau * 1e9 * np.log(450)
+
+
+@pytest.mark.parametrize("tau_b0, tau_b15", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_startup_figures_in_ns(tmp_path, capsys, monkeypatch, tau_b0, tau_b15):
+    monkeypatch.delenv("MASVAREL_TEN", raising=False)
+    write(tmp_path / "startup_b0.txt", start(tau_b0))
+    write(tmp_path / "startup_b15.txt", start(tau_b15))
+    write(tmp_path / "startup_change.txt", change())
+    post.startup(tmp_path)
+    result = figures(capsys.readouterr().out)
+
+    # the slower band is judged, in ns, within one period
+    assert result["t90_b0_ns"] == pytest.approx(expected_t90(tau_b0), abs=0.25)
+    assert result["t90_b15_ns"] == pytest.approx(expected_t90(tau_b15), abs=0.25)
+    assert result["t90_ns"] == pytest.approx(expected_t90(2e-9), abs=0.25)
+    assert result["first_peak_b0_mv"] == pytest.approx(1.0, abs=0.3)
+
+    # 20 mV into 2 mV with tau 1 ns takes ln(10) ns, read a cycle at a time
+    assert result["x_settle_ns"] == pytest.approx(np.log(10), abs=0.3)
+    assert result["freq_after_change_ghz"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_startup_missing_change(tmp_path):
+    write(tmp_path / "startup_b0.txt", start(1e-9))
+    write(tmp_path / "startup_b15.txt", start(2e-9))
+    with pytest.raises((MeasurementError, OSError)):
+        post.startup(tmp_path)

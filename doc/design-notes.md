@@ -116,3 +116,9 @@ looser pivot did not help, and the same device alone solves at every bias. A sta
 for that node at VDD did. The benches now start every switch node where its bit puts it
 (.nodeset in bench/stimulus.sp), which guides Newton's first step and leaves the solution as
 it was. The cause inside the solver was not found.
+
+### Start-up figure printed in seconds
+The startup bench printed t90_ns as 1.96e-08, the worse band's time in seconds, while the
+per-band figures were in ns, so signoff could not judge the row. The worse band is now taken
+in ns, and tests/test_post.py checks the bench's figures on synthetic start-ups with a known
+answer, in both band orders.
