@@ -97,7 +97,7 @@ make test    # the measurement and trim tests (pytest)
 
 `make signoff` runs `signoff run` on the configuration, and .ci/run is the whole of CI: it
 installs what it uses, runs the tests and then `signoff run`. The last whole CI run took
-19 minutes (1125 s) on 8 cores, against an aim of 30 minutes. Most of it is the tune bench, which runs
+18 minutes (1101 s) on 8 cores, against an aim of 30 minutes. Most of it is the tune bench, which runs
 32 transients at each corner and at each of six mismatch samples at typical.
 
 ## Benches
