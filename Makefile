@@ -3,7 +3,10 @@
 CONFIG := signoff/masvarel.toml
 PYTHON ?= python3
 
-.PHONY: setup osc test signoff tune startup trim clean
+.PHONY: setup osc test signoff tune startup trim layout crossings clean
+
+DRAWN := vco_core vco_coarse vco_series
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # install what the benches and tests import
 setup:
@@ -17,8 +20,16 @@ osc: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# drawn cells, from their Magic scripts
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
+
 # the whole sign-off, as CI runs it
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 # single benches at typical, while working

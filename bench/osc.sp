@@ -1,4 +1,4 @@
-Masvarel oscillator at band 8, tail code 4, CTRL 0.6 V
+Masvarel oscillator at band 8, tail code 4, CTRL 0.6 V, and the off switches' worst state
 .include ../ip/masvarel_vco.sp
 .include div2_load.sp
 .include stimulus.sp
@@ -15,7 +15,7 @@ reset
 
 * run 25 ns from enable (the slow, cold corner needs 24 ns to settle), saving only tank, outputs, supply, tail legs, X and off switches
 save v(lp) v(ln) v(outp) v(outn) i(vdd) v(xdut.xseries.xp) v(xdut.xseries.xn)
-save v(xdut.xcoarse.xu0.a) v(xdut.xcoarse.xu0.b) v(xdut.xcoarse.d0) v(xdut.xseries.xup0.s) v(xdut.xseries.d0)
+save v(xdut.xcoarse.sa0) v(xdut.xcoarse.sb0) v(xdut.xcoarse.d0) v(xdut.xseries.sp0) v(xdut.xseries.d0)
 save @n.xdut.xtail.xml1.nsg13_lv_nmos[ids] @n.xdut.xtail.xml2.nsg13_lv_nmos[ids] @n.xdut.xtail.xml3.nsg13_lv_nmos[ids]
 save @n.xdut.xtail.xml4.nsg13_lv_nmos[ids] @n.xdut.xtail.xml5.nsg13_lv_nmos[ids] @n.xdut.xtail.xml6.nsg13_lv_nmos[ids]
 save @n.xdut.xtail.xml7.nsg13_lv_nmos[ids] @n.xdut.xtail.xml8.nsg13_lv_nmos[ids] @n.xdut.xtail.xml9.nsg13_lv_nmos[ids]
@@ -27,13 +27,27 @@ tran 4p 25.1n 0 4p
 let itail = @n.xdut.xtail.xml1.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml2.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml3.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml4.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml5.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml6.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml7.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml8.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml9.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml10.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml11.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml12.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml13.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml14.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml15.nsg13_lv_nmos[ids]
 let xp = v(xdut.xseries.xp)
 let xn = v(xdut.xseries.xn)
-let stress_coarse_a = v(xdut.xcoarse.xu0.a) - v(xdut.xcoarse.d0)
-let stress_coarse_b = v(xdut.xcoarse.xu0.b) - v(xdut.xcoarse.d0)
-let stress_series = v(xdut.xseries.xup0.s) - v(xdut.xseries.d0)
+let stress_coarse_a = v(xdut.xcoarse.sa0) - v(xdut.xcoarse.d0)
+let stress_coarse_b = v(xdut.xcoarse.sb0) - v(xdut.xcoarse.d0)
+let stress_series = v(xdut.xseries.sp0) - v(xdut.xseries.d0)
 
 * write the waveforms for the figures
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt v(lp) v(ln) v(outp) v(outn) i(vdd) itail xp xn stress_coarse_a stress_coarse_b stress_series
+destroy all
+
+* stress the off switches at band 0 and tail code 7, every unit off at the largest swing
+alterparam b3=0
+alterparam t0=1
+alterparam t1=1
+alterparam t2=1
+reset
+save v(lp) v(ln) v(xdut.xcoarse.sa0) v(xdut.xcoarse.sb0) v(xdut.xcoarse.d0) v(xdut.xseries.sp0) v(xdut.xseries.d0)
+tran 4p 15.1n 0 4p
+let stress_coarse_a = v(xdut.xcoarse.sa0) - v(xdut.xcoarse.d0)
+let stress_coarse_b = v(xdut.xcoarse.sb0) - v(xdut.xcoarse.d0)
+let stress_series = v(xdut.xseries.sp0) - v(xdut.xseries.d0)
+wrdata osc_worst.txt v(lp) v(ln) stress_coarse_a stress_coarse_b stress_series
 .endc
 .end

@@ -54,67 +54,3 @@ XDUT vdd 0 lp ln ctrl iref en b0 b1 b2 b3 t0 t1 t2 outp outn masvarel_vco
 XIND lp ln 0 inductor
 XLOADP outp vdd 0 div2_load
 XLOADN outn vdd 0 div2_load
-
-* starting guess for the switch nodes
-* The operating point failed at one slow_cold mismatch sample with a singular matrix at an
-* off series unit's node; starting each switch node where its bit puts it avoids that.
-.nodeset v(xdut.xseries.xup0.s)={(1-b0)*vdd}
-.nodeset v(xdut.xseries.xup1.s)={(1-b1)*vdd}
-.nodeset v(xdut.xseries.xup2.s)={(1-b1)*vdd}
-.nodeset v(xdut.xseries.xup3.s)={(1-b2)*vdd}
-.nodeset v(xdut.xseries.xup4.s)={(1-b2)*vdd}
-.nodeset v(xdut.xseries.xup5.s)={(1-b2)*vdd}
-.nodeset v(xdut.xseries.xup6.s)={(1-b2)*vdd}
-.nodeset v(xdut.xseries.xup7.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xup8.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xup9.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xup10.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xup11.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xup12.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xup13.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xup14.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xun0.s)={(1-b0)*vdd}
-.nodeset v(xdut.xseries.xun1.s)={(1-b1)*vdd}
-.nodeset v(xdut.xseries.xun2.s)={(1-b1)*vdd}
-.nodeset v(xdut.xseries.xun3.s)={(1-b2)*vdd}
-.nodeset v(xdut.xseries.xun4.s)={(1-b2)*vdd}
-.nodeset v(xdut.xseries.xun5.s)={(1-b2)*vdd}
-.nodeset v(xdut.xseries.xun6.s)={(1-b2)*vdd}
-.nodeset v(xdut.xseries.xun7.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xun8.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xun9.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xun10.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xun11.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xun12.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xun13.s)={(1-b3)*vdd}
-.nodeset v(xdut.xseries.xun14.s)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu0.a)={(1-b0)*vdd}
-.nodeset v(xdut.xcoarse.xu0.b)={(1-b0)*vdd}
-.nodeset v(xdut.xcoarse.xu1.a)={(1-b1)*vdd}
-.nodeset v(xdut.xcoarse.xu1.b)={(1-b1)*vdd}
-.nodeset v(xdut.xcoarse.xu2.a)={(1-b1)*vdd}
-.nodeset v(xdut.xcoarse.xu2.b)={(1-b1)*vdd}
-.nodeset v(xdut.xcoarse.xu3.a)={(1-b2)*vdd}
-.nodeset v(xdut.xcoarse.xu3.b)={(1-b2)*vdd}
-.nodeset v(xdut.xcoarse.xu4.a)={(1-b2)*vdd}
-.nodeset v(xdut.xcoarse.xu4.b)={(1-b2)*vdd}
-.nodeset v(xdut.xcoarse.xu5.a)={(1-b2)*vdd}
-.nodeset v(xdut.xcoarse.xu5.b)={(1-b2)*vdd}
-.nodeset v(xdut.xcoarse.xu6.a)={(1-b2)*vdd}
-.nodeset v(xdut.xcoarse.xu6.b)={(1-b2)*vdd}
-.nodeset v(xdut.xcoarse.xu7.a)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu7.b)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu8.a)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu8.b)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu9.a)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu9.b)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu10.a)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu10.b)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu11.a)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu11.b)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu12.a)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu12.b)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu13.a)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu13.b)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu14.a)={(1-b3)*vdd}
-.nodeset v(xdut.xcoarse.xu14.b)={(1-b3)*vdd}

@@ -9,9 +9,4 @@ XMN2 LN LP TAIL VSS sg13_lv_nmos w=80u l=0.3u ng=40 as=16.1p ad=15.2p ps=102.7u 
 * the N width; band 15 needs this gm to start within 20 ns at slow_cold
 XMP1 LP LN VDD VDD sg13_lv_pmos w=216u l=0.2u ng=108 as=41.9p ad=40.9p ps=265u pd=256.5u
 XMP2 LN LP VDD VDD sg13_lv_pmos w=216u l=0.2u ng=108 as=41.9p ad=40.9p ps=265u pd=256.5u
-
-* cross-coupled wiring, estimated
-CW1 LP VSS 10f
-CW2 LN VSS 10f
-CW3 TAIL VSS 12f
 .ends vco_core

@@ -1,16 +1,16 @@
 * Tail mirror with trim and enable
 .subckt vco_tail TAIL IREF EN T0 T1 T2 VDD VSS
-* reference diode at 100 uA, 6/7 of a leg unit, so one unit carries 117 uA and tail code 4 gives 0.6 V at typical
-XMD IREF IREF VSS VSS sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* reference diode at 100 uA
+XMD IREF IREF VSS VSS sg13_lv_nmos w=4.8u l=0.3u ng=1 as=1.63p ad=1.63p ps=10.3u pd=10.3u  $ 0.69 of a leg: 146 uA a unit, so the eight always-on units start band 15 within 15 ns at ss, 1.08 V, 85 C
 
 * bias line filter: tau = C / gm_diode near 1 ns with the legs' gates included
 XCB IREF VSS cap_cmim w=24u l=24u
 
 * enable and trim decode: leg k is on when EN and Tk are both high
-XMI1 ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI2 ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI3 EN8 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI4 EN8 ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI1 ENB EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the 48 um gate switches within 0.2 ns
+XMI2 ENB EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMI3 EN8 ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI4 EN8 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMA01 NK0 EN MK0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA02 MK0 T0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA03 NK0 EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -63,6 +63,12 @@ XML12 TAIL G4 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u p
 XML13 TAIL G2 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
 XML14 TAIL G2 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
 XML15 TAIL G1 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+
+* hold the tank at its running common mode while EN is low
+* With the tail off the tank sat near VDD, and at EN its common mode fell 0.45 V through about 2 pF a side
+* while the tank lost 90% of its 1 mV start. This device keeps the core conducting about 0.3 mA in standby,
+* so the tank starts from its running bias. It is off while EN is high.
+XKA TAIL ENB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bias line and decode wiring, estimated
 CW1 IREF VSS 15f

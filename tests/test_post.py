@@ -70,3 +70,22 @@ def test_startup_missing_change(tmp_path):
     write(tmp_path / "startup_b15.txt", start(2e-9))
     with pytest.raises((MeasurementError, OSError)):
         post.startup(tmp_path)
+
+
+def stress_table(peaks):
+    # one column a probed terminal pair, each a 5 GHz sine about 0.8 V
+    t = np.arange(2000) * STEP
+    table = {"time": t}
+    for index, peak in enumerate(peaks):
+        table[f"stress_{index}"] = 0.8 + (peak - 0.8) * np.sin(2 * np.pi * FREQ * t + index)
+    return table
+
+
+@pytest.mark.parametrize("peaks", [(1.1, 1.3), (1.3, 1.1)])
+def test_off_stress_takes_the_worst_pair(peaks):
+    assert post.off_stress(stress_table(peaks), "osc.txt") == pytest.approx(1.3, abs=1e-3)
+
+
+def test_off_stress_without_columns_fails():
+    with pytest.raises(MeasurementError):
+        post.off_stress({"time": np.arange(10) * STEP, "v(lp)": np.zeros(10)}, "osc.txt")

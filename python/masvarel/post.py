@@ -73,11 +73,19 @@ def osc(folder):
     for name, value in settle_figures(table, t, t_from, t_mid, t_to).items():
         _say(name, value)
 
-    # off-switch stress
-    stress = [name for name in table if name.startswith("stress")]
+    # off-switch stress at band 8 and in the worst legal state
+    _say("off_stress_v", off_stress(table, "osc.txt"))
+    worst = meas.read_wrdata(folder / "osc_worst.txt")
+    _say("swing_worst_v", meas.swing(*_tank(worst), periods=READ_PERIODS))
+    _say("off_stress_worst_v", off_stress(worst, "osc_worst.txt"))
+
+
+def off_stress(table, name):
+    # largest terminal difference of the probed off switches
+    stress = [column for column in table if column.startswith("stress")]
     if not stress:
-        raise meas.MeasurementError("osc.txt holds no off-switch stress column")
-    _say("off_stress_v", max(float(table[name].max()) for name in stress))
+        raise meas.MeasurementError(f"{name} holds no off-switch stress column")
+    return max(float(table[column].max()) for column in stress)
 
 
 def tune(folder):
