@@ -13,7 +13,7 @@ alterparam b3=1
 alterparam t2=1
 reset
 
-* run 25 ns from enable (the slow, cold corner needs 24 ns to settle), saving only tank, outputs, supply, tail legs, X and off switches
+* run 22 ns from enable (the 1.08 V corners settle by 21 ns), saving only tank, outputs, supply, tail legs, X and off switches
 save v(lp) v(ln) v(outp) v(outn) i(vdd) v(xdut.xseries.xp) v(xdut.xseries.xn)
 save v(xdut.xcoarse.sa0) v(xdut.xcoarse.sb0) v(xdut.xcoarse.d0) v(xdut.xseries.sp0) v(xdut.xseries.d0)
 save @n.xdut.xtail.xml1.nsg13_lv_nmos[ids] @n.xdut.xtail.xml2.nsg13_lv_nmos[ids] @n.xdut.xtail.xml3.nsg13_lv_nmos[ids]
@@ -21,7 +21,7 @@ save @n.xdut.xtail.xml4.nsg13_lv_nmos[ids] @n.xdut.xtail.xml5.nsg13_lv_nmos[ids]
 save @n.xdut.xtail.xml7.nsg13_lv_nmos[ids] @n.xdut.xtail.xml8.nsg13_lv_nmos[ids] @n.xdut.xtail.xml9.nsg13_lv_nmos[ids]
 save @n.xdut.xtail.xml10.nsg13_lv_nmos[ids] @n.xdut.xtail.xml11.nsg13_lv_nmos[ids] @n.xdut.xtail.xml12.nsg13_lv_nmos[ids]
 save @n.xdut.xtail.xml13.nsg13_lv_nmos[ids] @n.xdut.xtail.xml14.nsg13_lv_nmos[ids] @n.xdut.xtail.xml15.nsg13_lv_nmos[ids]
-tran 4p 25.1n 0 4p
+tran 4p 22.1n 0 4p
 
 * sum the tail legs and take the off-switch terminal stress
 let itail = @n.xdut.xtail.xml1.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml2.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml3.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml4.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml5.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml6.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml7.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml8.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml9.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml10.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml11.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml12.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml13.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml14.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml15.nsg13_lv_nmos[ids]

@@ -10,13 +10,12 @@ option method=gear
 set wr_singlescale
 set wr_vecnames
 
-* 18 ns settles the read window where the supply is 1.2 V or more. At 15 ns the top bands at
-* CTRL 0.2 V read up to 1.17 MHz apart in the mismatch samples at typical, while X relaxed from
-* its 24 mV peak at start-up with tau near 1.7 ns. The slow, cold corner at 1.08 V starts
-* slowest and needs 25 ns (osc bench at slow_cold).
-let tstop = 18.1n
+* 15 ns settles the read window where the supply is 1.2 V or more. The tank starts from its
+* running bias, so X is kicked little at EN, but at 1.08 V the frequency still drifts by
+* 1.7 MHz at 18 ns in band 15 and settles by 21 ns (slow_cold and ss, 1.08 V, 85 C).
+let tstop = 15.1n
 if @vdd[dc] < 1.1
-  let tstop = 25.1n
+  let tstop = 22.1n
 end
 echo "transient to $&tstop s"
 

@@ -113,12 +113,51 @@ At slow_cold, mismatch sample 5, the tune bench's operating point for band 0 at 
 failed with a singular matrix at an off series unit's switch node, through gmin and source
 stepping. Extra shunt conductance (gmin up to 1e-10 S, rshunt down to 1 GOhm), KLU and a
 looser pivot did not help, and the same device alone solves at every bias. A starting guess
-for that node at VDD did. The benches now start every switch node where its bit puts it
-(.nodeset in bench/stimulus.sp), which guides Newton's first step and leaves the solution as
-it was. The cause inside the solver was not found.
+for that node at VDD did, and for a while the benches started every switch node where its bit
+puts it (.nodeset in bench/stimulus.sp). Those lines named nodes inside the unit
+subcircuits, which a flat extraction renames, so a run on the layout would have lost them.
+They were removed once the off-state pull-ups went to VOFF (below). Band 15 at slow_cold
+started to the same microvolt with and without them (startup bench), so they did not move
+the solution. The case is rerun with the six mismatch samples at slow_cold (see the README).
 
 ### Start-up figure printed in seconds
 The startup bench printed t90_ns as 1.96e-08, the worse band's time in seconds, while the
 per-band figures were in ns, so signoff could not judge the row. The worse band is now taken
 in ns, and tests/test_post.py checks the bench's figures on synthetic start-ups with a known
 answer, in both band orders.
+
+### Off-switch stress at the fast, cold crossing
+With every array unit off (band 0) and tail code 7, the off switch's gate-to-drain voltage
+reached 1.585 V at ff, 1.32 V, -40 C, bcs, over the kit's 1.5 V for LV MOS. The off
+switch's gate sits at VSS while its switch nodes ride the tank swing about their bias, and
+that bias was VDD. The off-state pull-ups now go to a rail VOFF, one PMOS threshold below
+VDD, made in each array by a diode-connected PMOS over a long NMOS sink with a 0.1 pF MIM.
+VOFF reads 0.69 V at typical, 0.52 V at slow_cold and 0.87 V at fast_hot. The worst state
+reads 1.00 V at typical, 1.13 V at fast_hot and 1.12 V at the fast, cold crossing
+(osc bench, schematic). The rail is settled before EN rises, since it depends on VDD alone.
+
+### Probe names collided with a port
+The first cut of the probe nets named the coarse unit's switch nodes A<k> and B<k> at the
+array level, so unit 0's B node became the band input B0. Band 15 at slow_cold then grew at
+0.25 per ns instead of 0.68 (startup exploration runs). The nets are SA<k> and SB<k>.
+
+### Start-up above 15 ns at the slow, hot crossing
+t90 in band 15 at tail code 0 read 19.6 ns at slow_cold and 25.1 ns at ss, 1.08 V, 85 C.
+The envelope showed two causes. While EN is low the tail is off, so the tank sat near VDD.
+At EN its common mode fell 0.45 V through about 2 pF a side (on coarse units and the series
+base capacitor), which took 4 ns, and with the PMOS pair off the 1 mV start decayed to
+0.05 mV meanwhile. After that, the envelope grew at 0.41 per ns at the hot crossing, where
+the always-on 0.75 mA left little net negative conductance. The fix has three parts: a 2/0.5 um
+NMOS from TAIL to VSS, on while EN is low, keeps the core conducting about 0.3 mA in
+standby so that the tank starts from its running bias; the enable inverters are four times
+wider; the tail unit went from 117 to 146 uA (diode 4.8 um). t90 is now 12.1 ns at
+slow_cold and 13.7 ns at ss, 1.08 V, 85 C (startup bench, schematic). The standby current
+is dominated by the buffers' self-biased inverters (1.2 mA at typical) as before.
+
+### Tuning range too narrow for the conditions
+The conditions move the whole tuning curve by about 9.8%, while one condition's range spanned
+a ratio of 1.19, so 100 MHz could not be kept at both ends. The coarse unit grew from 6.1 to
+6.9 um square and the coarse base pair shrank from 5.5 to 3.3 um square, which spans 4.37 to
+5.47 GHz at typical (ratio 1.25). The wider array raised band 0's Kvco to 1.43 times band
+15's, so the series base capacitor went from 18 to 16.5 um square and the series unit from
+3.3 to 3.6 um square, which brings it back to 1.25 at typical.
