@@ -3,7 +3,7 @@
 CONFIG := signoff/masvarel.toml
 PYTHON ?= python3
 
-.PHONY: setup osc test signoff tune startup trim layout crossings clean
+.PHONY: setup osc test signoff tune startup trim layout extracted crossings clean
 
 DRAWN := vco_core vco_coarse vco_series
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -28,9 +28,25 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
+# extracted netlists with each device's fingers merged, as the benches simulate them
+# Magic extracts every finger as a device of its own, and ngspice takes four times longer on
+# that; signoff checks the merged netlist against the schematic and Magic's capacitance.
+extracted: $(DRAWN:%=build/merged/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml ip/%.sp
+	signoff extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || { tail -20 build/layout/$*.extract.log; exit 1; }
+	test -s $@
+
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
 # the whole sign-off, as CI runs it
-signoff: setup layout
+signoff: setup layout extracted
 	signoff run $(CONFIG)
+
+# the crossings of process, supply, temperature and passives, outside CI
+crossings: setup layout extracted
+	signoff run crossings/crossings.toml
 
 # single benches at typical, while working
 tune startup trim: setup

@@ -45,11 +45,11 @@ XU14 LP LN D3 VOFF VDD VSS SA14 SB14 vco_coarse_cell
 
 * couple to the tank
 * The bottom plate (MINUS) faces the tank, so the switch nodes keep the smaller top-plate parasitic.
-XCA A LP cap_cmim w=6.9u l=6.9u  $ 74 fF, 37 fF differential when on: 15 units span a frequency ratio of 1.25 with the fine range
-XCB B LN cap_cmim w=6.9u l=6.9u
+XCA A LP cap_cmim w=7.8u l=7.8u  $ 93 fF, 46 fF differential when on: on/off ratio at least 4 on the layout, and a frequency ratio near 1.25
+XCB B LN cap_cmim w=7.8u l=7.8u
 
 * short A to B when on
-XMS A ON B VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  $ 26 Ohm, array loss under 0.2 mS at band 8; off state keeps on/off above 4
+XMS A ON B VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  $ 26 Ohm, array loss under 0.2 mS at band 8
 
 * hold A and B at VSS when on
 * With the switch on, A and B sit at its midpoint and swing about 2% of the tank, so these can be

@@ -11,8 +11,8 @@ XD2 B2 D2 VDD VSS vco_series_driver
 XD3 B3 D3 VDD VSS vco_series_driver
 
 * couple the varactors to the tank
-XCBP XP LP cap_cmim w=16.5u l=16.5u  $ 411 fF, sets Kvco in band 0
-XCBN XN LN cap_cmim w=16.5u l=16.5u
+XCBP XP LP cap_cmim w=21u l=21u  $ 665 fF, sets Kvco in band 0: the varactor's extracted gate wiring adds about 80 fF at X
+XCBN XN LN cap_cmim w=21u l=21u
 
 * hold X at VSS
 * The hold must stay near 1 kOhm so that X settles within 2 ns of the enable step with every unit on.

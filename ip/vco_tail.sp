@@ -1,7 +1,7 @@
 * Tail mirror with trim and enable
 .subckt vco_tail TAIL IREF EN T0 T1 T2 VDD VSS
 * reference diode at 100 uA
-XMD IREF IREF VSS VSS sg13_lv_nmos w=4.8u l=0.3u ng=1 as=1.63p ad=1.63p ps=10.3u pd=10.3u  $ 0.69 of a leg: 146 uA a unit, so the eight always-on units start band 15 within 15 ns at ss, 1.08 V, 85 C
+XMD IREF IREF VSS VSS sg13_lv_nmos w=4.8u l=0.3u ng=1 as=1.63p ad=1.63p ps=10.3u pd=10.3u  $ 0.69 of a leg: 146 uA a unit, tail code 3 near 0.6 V at typical
 
 * bias line filter: tau = C / gm_diode near 1 ns with the legs' gates included
 XCB IREF VSS cap_cmim w=24u l=24u
@@ -63,6 +63,31 @@ XML12 TAIL G4 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u p
 XML13 TAIL G2 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
 XML14 TAIL G2 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
 XML15 TAIL G1 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+
+* boost the start
+* Band 15 at tail code 0 grew too slowly for 20 ns at ss, 1.08 V, 85 C on the extracted tank. Eight more
+* units run from EN until TM, charged through a long PMOS, passes the NOR's threshold: about 6 ns at
+* typical and 11 ns at the slow corners. The NOR holds them off in standby and after the boost.
+XMT1 TM ENB VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ a few microamps into 38 fF
+XMT2 TM ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCT TM VSS cap_cmim w=5u l=5u
+XMB1 NB1 ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB2 BST TM NB1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB3 BST ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB4 BST TM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB5 BSTB BST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB6 BSTB BST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSGB1 GB BST IREF VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.8u
+XMSGB2 GB BSTB IREF VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=25.4u pd=13.4u
+XMSGB3 GB BSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLB1 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB2 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB3 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB4 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB5 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB6 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB7 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB8 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
 
 * hold the tank at its running common mode while EN is low
 * With the tail off the tank sat near VDD, and at EN its common mode fell 0.45 V through about 2 pF a side

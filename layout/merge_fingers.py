@@ -1,0 +1,77 @@
+# Parallel finger merge for extracted netlists
+
+import re
+import sys
+from pathlib import Path
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED = ("w", "as", "ad", "ps", "pd")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def merge(lines):
+    # group fingers by model, gate, bulk, length and their unordered diffusion pair
+    groups = {}
+    order = []
+    others = []
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6 or words[5] not in MOS:
+            others.append(line)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        params = dict(word.split("=", 1) for word in words[6:])
+        if "l" not in params or "w" not in params:
+            raise ValueError(f"device without w or l: {line}")
+        key = (model, gate, bulk, params["l"], tuple(sorted((drain, source))))
+        if key not in groups:
+            groups[key] = {"drain": drain, "source": source, "count": 0, **{name: 0.0 for name in SUMMED}}
+            order.append(key)
+        group = groups[key]
+        group["count"] += 1
+        for name in SUMMED:
+            group[name] += value(params.get(name, "0"))
+
+    # write one device a group, with its fingers as ng
+    merged = []
+    for index, key in enumerate(order):
+        model, gate, bulk, length, _ = key
+        group = groups[key]
+        sizes = " ".join(f"{name}={group[name]:.6g}" for name in SUMMED)
+        merged.append(f"XM{index} {group['drain']} {gate} {group['source']} {bulk} {model} {sizes} l={length} ng={group['count']}")
+    return others, merged
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        return 2
+    source, target = Path(argv[1]), Path(argv[2])
+    lines = source.read_text().splitlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        print(f"merge_fingers: {source} holds no subcircuit", file=sys.stderr)
+        return 1
+    others, merged = merge(lines)
+    if not merged:
+        print(f"merge_fingers: {source} holds no MOS device", file=sys.stderr)
+        return 1
+
+    # put the merged devices just before .ends
+    end = next(i for i, line in enumerate(others) if line.lower().startswith(".ends"))
+    text = others[:1] + [f"* parallel fingers merged by layout/merge_fingers.py from {source.name}"] + others[1:end] + merged + others[end:]
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(text) + "\n")
+    count = sum(1 for line in lines if line.split() and line.split()[0].upper().startswith("X") and len(line.split()) > 5 and line.split()[5] in MOS)
+    print(f"merge_fingers: {source.name}: {count} fingers into {len(merged)} devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

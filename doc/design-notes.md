@@ -161,3 +161,45 @@ a ratio of 1.19, so 100 MHz could not be kept at both ends. The coarse unit grew
 5.47 GHz at typical (ratio 1.25). The wider array raised band 0's Kvco to 1.43 times band
 15's, so the series base capacitor went from 18 to 16.5 um square and the series unit from
 3.3 to 3.6 um square, which brings it back to 1.25 at typical.
+
+### Extraction moved the range down by 8%
+The first extraction of the drawn core and arrays put band 0 at 5.04 GHz and band 15 at
+4.17 GHz at typical, against 5.47 and 4.37 GHz on the schematic (fingers merged, tune at both
+control ends). The core's layout adds 55 fF differential (LP to LN coupling in the finger
+structure), the coarse units' off capacitance rose from 143 to 182 fF, and the varactors' gate
+wiring adds about 80 fF at each X node, which also cut band 0's Kvco from 155 to 107 MHz/V. The
+overlap of bands 0 and 1 fell to 21%, under the specification's 30%. Three changes followed: the
+series base capacitor went from 16.5 to 20 um square (band 0's fine range back to 1.6 steps),
+the coarse unit from 6.9 to 7.5 um square (ratio 1.24), and the inductor from 1.0 to 0.84 nH,
+with its two loss resistors scaled to keep Q at 12, which centres the extracted range on
+4.9 GHz. The extracted range is now 4.35 to 5.40 GHz at typical, at least 200 MHz inside both
+limits at every corner and crossing, with the top overlap at least 46% (slow_cold).
+
+### Start-up on the extracted tank
+The wider range and the extraction raised band 15's capacitance to 1.6 pF, and the smaller
+inductor raised the tank's loss conductance to 4.9 mS at ss, 1.08 V, 85 C (3.7 mS from the
+inductor, 0.9 mS from the coarse switches). t90 in band 15 at tail code 0 went past 30 ns
+there and to 18 ns at slow_cold. The core was headroom-limited: ten tail units instead of
+eight, longer or wider tail legs, all passed the same 1.0 to 1.16 mA, with the tail at 0.1 V.
+Two changes fixed it. The PMOS pair's n-well sits on NWB, forward-biased by 0.21 V (fast_hot) to
+0.46 V (-40 C) from a subthreshold PMOS diode, which frees headroom where the thresholds are
+highest. Eight boost units run for the first 6 to 11 ns after EN, timed by a MOS-charged MIM and
+a NOR, so the lowest tail code keeps its steady current. t90 is now 8.5 ns at slow_cold and
+10.8 ns at ss, 1.08 V, 85 C on the extracted tank (9.8 ns there on the schematic). Without the
+well bias the boost alone left slow_cold at 21 ns.
+
+### Merged fingers in the extracted netlist
+Magic extracts each finger as a device of its own (302 in the core, 440 varactor fingers), and
+a 15 ns transient took 95 s instead of 25 s, which puts the tune bench past an hour a corner.
+layout/merge_fingers.py merges parallel fingers into one device with ng, as the schematic
+writes them, and keeps every wiring capacitor. Band 0 reads 1.7% lower on the merged netlist
+than on Magic's per-finger one (5.036 against 5.122 GHz at typical): with ng the kit's model
+takes the fingers' shared diffusion from the summed areas, and the per-finger form gives each
+finger its own edge. signoff checks the merged netlist against the schematic and Magic's
+capacitance, and the cells' own configurations sign off Magic's per-finger netlist.
+
+### Coarse on/off ratio under 4 on the layout
+The extracted coarse array read an on/off ratio of 3.54 at fast_hot against the architecture's
+4 (coarse_on_off, the cell's own configuration), because the layout adds about 25% to the off
+capacitance. The 7.5 um unit raised it to 3.96. The switch went from 24 to 20 um, which trims
+its junctions, at the cost of about 0.2 mS more loss in band 15.
