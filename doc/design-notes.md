@@ -201,5 +201,8 @@ capacitance, and the cells' own configurations sign off Magic's per-finger netli
 ### Coarse on/off ratio under 4 on the layout
 The extracted coarse array read an on/off ratio of 3.54 at fast_hot against the architecture's
 4 (coarse_on_off, the cell's own configuration), because the layout adds about 25% to the off
-capacitance. The 7.5 um unit raised it to 3.96. The switch went from 24 to 20 um, which trims
-its junctions, at the cost of about 0.2 mS more loss in band 15.
+capacitance. The 7.5 um unit raised it to 3.96. A 20 um switch was tried next, but the layout
+script's unit pitch then shorted the bit lines (LVS), so the switch stayed at 24 um and the unit
+went to 7.8 um square: 4.19 at fast_hot, 4.49 at typical and 4.96 at slow_cold. The larger step
+was balanced by a 21 um series base capacitor, which keeps the top bands' fine range at about
+1.5 steps.
