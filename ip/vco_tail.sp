@@ -65,7 +65,7 @@ XML14 TAIL G2 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u p
 XML15 TAIL G1 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
 
 * boost the start
-* Band 15 at tail code 0 grew too slowly for 20 ns at ss, 1.08 V, 85 C on the extracted tank. Eight more
+* Band 15 at tail code 0 grew too slowly for 20 ns at ss, 1.08 V, 85 C on the extracted tank. Twelve more
 * units run from EN until TM, charged through a long PMOS, passes the NOR's threshold: about 6 ns at
 * typical and 11 ns at the slow corners. The NOR holds them off in standby and after the boost.
 XMT1 TM ENB VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ a few microamps into 38 fF
@@ -88,6 +88,10 @@ XMLB5 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u p
 XMLB6 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
 XMLB7 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
 XMLB8 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB9 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB10 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB11 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB12 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
 
 * hold the tank at its running common mode while EN is low
 * With the tail off the tank sat near VDD, and at EN its common mode fell 0.45 V through about 2 pF a side
