@@ -78,17 +78,18 @@ test or run that now covers it. Every run named here is part of
      - fast_hot, band 0: off switch terminals follow the tank through the MIMs and reach
        1.56 V gate to drain against the kit's 1.5 V.
      - medium
-     - None needed so far: the osc bench reads the off switches' peak below 1.5 V at every
-       corner (1.49 V at fast_hot, band 8, tail code 4). The margin is small, and a negative
-       rail for the off gates stays the fix if a later change lifts it.
-     - The osc bench prints ``off_stress_v``.
+     - The off-state pull-ups go to VOFF, a MOS-made rail one PMOS threshold below VDD in
+       each array (R10).
+     - The osc bench prints ``off_stress_v`` (band 8) and ``off_stress_worst_v`` (band 0,
+       tail code 7) at every corner.
    * - R9
      - tune at 1 ps steps and 288 transients: 45 to 60 minutes of CI.
      - high
      - The step is 4 ps (T/50). Its systematic frequency error against a 1 ps step was
        measured once at typical on the first whole circuit: 5.8 MHz (0.12%) low. Tune runs
-       are 18 ns, and 25 ns only where the supply is 1.08 V, and ``signoff run`` draws the
-       tune bench's six mismatch samples at typical only.
+       are 15 ns, and 22 ns only where the supply is 1.08 V, and ``signoff run`` draws the
+       tune bench's six mismatch samples at typical only. The extracted netlists have their
+       fingers merged (layout/merge_fingers.py), which cut a transient from 95 to 25 s.
      - The README gives the wall time of the last whole CI run.
    * - S1
      - startup, slow_cold, T = 0: if the oscillator never starts, the 1 mV envelope decays
@@ -122,3 +123,45 @@ test or run that now covers it. Every run named here is part of
        with the filter's settling in the wait, both modelled in the logic bench (the
        Control logic page, Band search).
      - Not covered yet: the logic rows stand in signoff/pending.
+   * - R10
+     - band 0, tail code 7, ff, 1.32 V, -40 C, bcs: the off switch's gate-to-drain peak
+       reached 1.585 V against the kit's 1.5 V.
+     - high
+     - Off-state pull-ups to VOFF, made in each array by a subthreshold PMOS diode over a
+       long NMOS sink with a MIM. VOFF depends on VDD alone, so it is settled before EN.
+     - osc at every corner and at the crossings (``make crossings``), ``off_stress_worst_v``
+       with a row at 1.5 V in the crossings configuration.
+   * - R11
+     - startup at ss, 1.08 V, 85 C: 25.1 ns at tail code 0, and the extracted tank made it
+       worse.
+     - high
+     - A standby device keeps the tank at its running common mode while EN is low; the PMOS
+       pair's n-well is forward-biased from NWB; twelve boost units run for the first 6 to
+       11 ns after EN (design notes, Start-up on the extracted tank).
+     - startup at the three corners (the row at slow_cold) and at the crossings.
+   * - R12
+     - no run at the crossings of process, supply, temperature and passives.
+     - medium
+     - crossings/crossings.toml runs osc, startup, trim and tune at five crossings on the
+       extracted cells, with the specification's limits and off-switch stress at 1.5 V.
+     - ``make crossings``, outside CI; its last results are in the README.
+   * - R13
+     - mismatch drawn at typical only; one slow_cold sample stopped in its operating point.
+     - medium
+     - The six samples were run once at slow_cold and fast_hot with ``signoff sim``.
+     - The README records those runs' figures.
+   * - R14
+     - probes, saves and 60 .nodeset lines name inner nodes that a flat extraction renames.
+     - medium
+     - Every probed array node is a net of the array itself (SA<k>, SB<k>, SP<k>, SN<k>, XP,
+       XN, D0, VOFF, NWB), labelled on metal in its cell. The .nodeset lines are gone.
+     - Every bench runs on the extraction in ``signoff run``. Each saved node is used in a
+       ``let`` or ``wrdata``, where a missing node is an ngspice error, and signoff voids a
+       run on any ngspice error.
+   * - R18
+     - coverage kept only 37 MHz at ss, 1.08 V, -40 C, bcs, before extraction lowered the
+       top end.
+     - high
+     - Coarse unit 7.8 um, series base capacitor 21 um, inductor 0.79 nH, set on the
+       extracted netlists (design notes, Extraction moved the range down by 8%).
+     - tune at the three corners and at the crossings (``make crossings``).

@@ -110,9 +110,12 @@ def main():
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_box(frame)
-    height_px = max(100, int(WIDTH_PX * frame.height() / frame.width()))
-    view.save_image(out, WIDTH_PX, height_px)
-    print(f"png.py: wrote {out}, {WIDTH_PX} x {height_px} px, {os.path.getsize(out) // 1024} kB")
+    # fit the longer side to WIDTH_PX
+    scale = WIDTH_PX / max(frame.width(), frame.height())
+    width_px = max(100, int(frame.width() * scale))
+    height_px = max(100, int(frame.height() * scale))
+    view.save_image(out, width_px, height_px)
+    print(f"png.py: wrote {out}, {width_px} x {height_px} px, {os.path.getsize(out) // 1024} kB")
 
 
 if __name__ == "__main__":
