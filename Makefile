@@ -32,6 +32,7 @@ build/layout/%.gds: layout/%.tcl
 # Magic extracts every finger as a device of its own, and ngspice takes four times longer on
 # that; signoff checks the merged netlist against the schematic and Magic's capacitance.
 extracted: $(DRAWN:%=build/merged/%.spice)
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/layout/%.gds signoff/%.toml ip/%.sp
 	signoff extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || { tail -20 build/layout/$*.extract.log; exit 1; }
