@@ -3,7 +3,7 @@
 CONFIG := signoff/masvarel.toml
 PYTHON ?= python3
 
-.PHONY: setup osc test signoff tune startup trim layout extracted crossings clean
+.PHONY: setup osc test signoff tune startup trim layout extracted crossings schematic mismatch clean
 
 DRAWN := vco_core vco_coarse vco_series
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -48,6 +48,17 @@ signoff: setup layout extracted
 # the crossings of process, supply, temperature and passives, outside CI
 crossings: setup layout extracted
 	signoff run crossings/crossings.toml
+
+# the binding benches on the schematic, for the shift that extraction brings, outside CI
+# The design is centred on the extraction, so rows miss here and signoff sim exits non-zero.
+schematic: setup
+	signoff sim $(CONFIG) osc tune startup trim --schematic --samples 0 \
+	  --corner typical,slow_cold,fast_hot --out build/schematic
+
+# the tune bench's six mismatch samples at the other two corners, outside CI
+# (signoff run draws them at typical only)
+mismatch: setup layout extracted
+	signoff sim $(CONFIG) tune --samples 6 --corner slow_cold,fast_hot --out build/mismatch
 
 # single benches at typical, while working
 tune startup trim: setup

@@ -1,6 +1,7 @@
 Tank tuning, small signal
 .include ../ip/vco_coarse.sp
 .include ../ip/vco_series.sp
+.include ../ip/inductor.sp
 
 * set supply, band code and control
 VDD vdd 0 {vdd}
@@ -10,12 +11,8 @@ VB2 b2 0 0
 VB3 b3 0 0
 VCTRL ctrl 0 0.2
 
-* model the inductor, 1 nH with Q = 12
-LIND lp lmid 1n
-RINDS lmid ln 1.28
-RINDP lp ln 739
-CINDP lp 0 20f
-CINDN ln 0 20f
+* the tank inductor, 0.79 nH with Q = 12
+XIND lp ln 0 inductor
 
 * load with a stand-in for core and buffers
 CSTAND lp ln 0.45p
@@ -44,14 +41,15 @@ VSN sn cm3 dc 0 ac 0.5 180
 VCM3 cm3 0 0.62
 XSERIES2 sp sn ctrl b0 b1 b2 b3 vdd 0 vco_series
 
-* drive one coarse unit on and one off
+* drive one coarse unit on and one off, off unit held at its own VOFF rail
 VUP up cm4 dc 0 ac 0.5
 VUN un cm4 dc 0 ac 0.5 180
 VFP fp cm4 dc 0 ac 0.5
 VFN fn cm4 dc 0 ac 0.5 180
 VCM4 cm4 0 0.62
-XUNITON up un vdd vdd 0 vco_coarse_cell
-XUNITOFF fp fn 0 vdd 0 vco_coarse_cell
+XVOFFU voffu vdd 0 vco_coarse_voff
+XUNITON up un vdd voffu vdd 0 ua ub vco_coarse_cell
+XUNITOFF fp fn 0 voffu vdd 0 fa fb vco_coarse_cell
 
 .control
 set num_threads=1
@@ -72,8 +70,8 @@ let rpk = 0
 * read the supply level for the bit sources
 op
 let {$keep}.vsup = v(vdd)
-let {$keep}.coarse_a_dc = v(xcoarse2.xu0.a)
-let {$keep}.series_s_dc = v(xseries2.xup0.s)
+let {$keep}.coarse_a_dc = v(xcoarse2.sa0)
+let {$keep}.series_s_dc = v(xseries2.sp0)
 setplot $keep
 
 * sweep every band at both control ends
@@ -96,7 +94,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
     * find the impedance peak on a coarse grid, then refine
     * Q comes from the phase slope across the fine grid, Q = -(f0/2) dphi/df.
-    ac lin 441 4.0e9 6.2e9
+    ac lin 641 3.8e9 7.0e9
     let zm = mag(v(lp)-v(ln))
     let fc = vecmax((zm ge vecmax(zm))*real(frequency))
     let fa = fc - 6e6
@@ -191,8 +189,8 @@ echo "unit_off_ff = $&unit_off_ff"
 echo "unit_on_off = $&unit_on_off"
 
 * estimate the off switch node peak at 0.3 V tank amplitude
-let ra = mag(v(xcoarse2.xu0.a))/0.5
-let rs = mag(v(xseries2.xup0.s))/0.5
+let ra = mag(v(xcoarse2.sa0))/0.5
+let rs = mag(v(xseries2.sp0))/0.5
 let coarse_off_peak_v = {$keep}.coarse_a_dc + 0.3*ra
 let series_off_peak_v = {$keep}.series_s_dc + 0.3*rs
 echo "coarse_off_peak_v = $&coarse_off_peak_v"

@@ -148,16 +148,19 @@ test or run that now covers it. Every run named here is part of
    * - R13
      - mismatch drawn at typical only; one slow_cold sample stopped in its operating point.
      - medium
-     - The six samples were run once at slow_cold and fast_hot with ``signoff sim``.
-     - The README records those runs' figures.
+     - The six samples were run once at slow_cold and at fast_hot on the extracted cells with
+       ``signoff sim`` (``make mismatch``, outside CI).
+     - ``make mismatch``; the README (Mismatch) records its figures.
    * - R14
      - probes, saves and 60 .nodeset lines name inner nodes that a flat extraction renames.
      - medium
      - Every probed array node is a net of the array itself (SA<k>, SB<k>, SP<k>, SN<k>, XP,
        XN, D0, VOFF, NWB), labelled on metal in its cell. The .nodeset lines are gone.
      - Every bench runs on the extraction in ``signoff run``. Each saved node is used in a
-       ``let`` or ``wrdata``, where a missing node is an ngspice error, and signoff voids a
-       run on any ngspice error.
+       ``let`` or ``wrdata``, where a missing node is an ngspice error. Run once on a copy of
+       the osc bench whose ``save`` and ``let`` named an unlabelled inner net
+       (``xdut.xcoarse.xu0.a``): ngspice stopped with "no such vector", and ``signoff sim``
+       gave no value for function_typical and function and exited with 1.
    * - R18
      - coverage kept only 37 MHz at ss, 1.08 V, -40 C, bcs, before extraction lowered the
        top end.

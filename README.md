@@ -11,16 +11,16 @@ to band. Every switch terminal is biased by small MOS devices, never by a resist
                  VDD
                   |
          +--------+--------+
-         |   vco_core      |   complementary cross-coupled pairs
+         |   vco_core      |   complementary cross-coupled pairs, PMOS well on NWB
   LP ----+   (NMOS + PMOS) +---- LN
    |     +--------+--------+     |
    |              | TAIL         |
    |     +--------+--------+     |
    |     |   vco_tail      |<--- IREF (100 uA), EN, T[2:0]
    |     +-----------------+     |
-   +--- inductor (1 nH, Q 12) ---+
-   +--- vco_coarse  (B[3:0], parallel MIM units, NMOS switches) ---+
-   +--- vco_series  (B[3:0], series MIM units -> X -> varactors <- CTRL) ---+
+   +--- inductor (0.79 nH, Q 12) ---+
+   +--- vco_coarse  (B[3:0], parallel MIM units, NMOS switches, VOFF rail) ---+
+   +--- vco_series  (B[3:0], series MIM units -> X -> varactors <- CTRL, VOFF rail) ---+
    |                             |
  vco_buf                       vco_buf
    |                             |
@@ -29,8 +29,20 @@ to band. Every switch terminal is biased by small MOS devices, never by a resist
 
 The circuit is hand-written SPICE in ip/, one block a file. The band code B[3:0] drives both
 arrays (band 0 is the highest frequency), the tail code T[2:0] sets the current in steps of one
-unit above eight always-on units, and EN starts the tail. The control voltage CTRL spans 0.2 to
-1.0 V and comes from the synthesizer's loop filter.
+146 uA unit above eight always-on units, and EN starts the tail. The control voltage CTRL spans
+0.2 to 1.0 V and comes from the synthesizer's loop filter.
+
+- vco_core: NMOS pair 80/0.3 um and PMOS pair 216/0.2 um. The PMOS n-well sits on NWB, which a
+  subthreshold PMOS diode holds 0.21 V (fast_hot) to 0.46 V (-40 C) below VDD, so the pair
+  keeps headroom where the thresholds are highest.
+- vco_tail: a mirror of 100 uA, eight always-on units and binary legs of 4, 2 and 1 units.
+  Twelve boost units run for the first 6 to 11 ns after EN, timed by a MOS-charged MIM and a
+  NOR. A small NMOS from TAIL to VSS, on while EN is low, keeps the tank at its running common
+  mode in standby, so that EN does not kick it.
+- vco_coarse and vco_series: the off units' switch nodes are pulled to VOFF, a rail one PMOS
+  threshold below VDD made in each array by a PMOS diode over a long NMOS sink with a MIM, so
+  that no off switch sees more than the kit's 1.5 V for LV MOS.
+- The inductor is a model (ip/inductor.sp): 0.79 nH with series and parallel loss, Q = 12.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -45,81 +57,199 @@ unit above eight always-on units, and EN starts the tail. The control voltage CT
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated
-wire loads, not an extracted layout). The table is the last whole CI run,
+vco_core, vco_coarse and vco_series are drawn (layout/), and every bench below simulates
+their extraction: Magic's netlist with its wiring capacitance, with each device's fingers
+merged into one device (layout/merge_fingers.py). vco_tail, vco_buf and the inductor are not
+drawn and are simulated from their SPICE netlists. The table is the last whole run,
 `signoff run signoff/masvarel.toml`, which writes the same figures to
 build/signoff/masvarel/spec/values.csv and judges them against the specification's limits.
-A single bench at one corner runs with `signoff sim signoff/masvarel.toml BENCH --corner CORNER`.
+That file's netlist column reads "schematic" for these rows, while the run's cells.spice holds
+the three extracted cells and its notes name vco_tail and vco_buf as the cells without a
+layout. A single bench at one corner runs with
+`signoff sim signoff/masvarel.toml BENCH --corner CORNER`.
 
 | Row | Figure | typical | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
-| function_typical | band 8 frequency, GHz | 4.902 | | | 4.75 to 5.05 at typical | osc |
-| function | output span at the divider, % of VDD | 108.7 | 112.2 | 104.8 | at least 90 | osc |
-| coverage_low | lowest frequency, GHz | 4.497 | 4.477 | 4.495 | at most 4.75 | tune |
-| coverage_high | highest frequency, GHz | 5.379 | 5.476 | 5.263 | at least 5.05 | tune |
-| band_overlap | least overlap, % of step | 129.4 | 112.6 | 134.4 | at least 30 | tune |
-| band_overlap_mismatch | least overlap of 6 samples, % of step | 128.2 | | | at least 30 | tune |
-| kvco_ratio | largest over smallest Kvco | 1.248 | 1.325 | 1.159 | at most 1.8 | tune |
-| swing_trimmed | differential peak swing, V | 0.594 | 0.566 | 0.597 | 0.54 to 0.66 | trim |
-| power | supply power with trimmed codes, mW | 3.39 | | | at most 8 at typical | trim |
-| startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 19.6 | | at most 20 at slow_cold | startup |
+| function_typical | band 8 frequency, GHz | 4.903 | | | 4.75 to 5.05 at typical | osc |
+| function | output span at the divider, % of VDD | 108.4 | 111.6 | 104.7 | at least 90 | osc |
+| coverage_low | lowest frequency, GHz | 4.411 | 4.364 | 4.448 | at most 4.75 | tune |
+| coverage_high | highest frequency, GHz | 5.564 | 5.659 | 5.466 | at least 5.05 | tune |
+| band_overlap | least overlap, % of step | 62.4 | 47.3 | 71.3 | at least 30 | tune |
+| band_overlap_mismatch | least overlap of 6 samples, % of step | 62.3 | | | at least 30 | tune |
+| kvco_ratio | largest over smallest Kvco | 1.527 | 1.634 | 1.406 | at most 1.8 | tune |
+| swing_trimmed | differential peak swing, V | 0.587 | 0.605 | 0.581 | 0.54 to 0.66 | trim |
+| power | supply power with trimmed codes, mW | 3.86 | | | at most 8 at typical | trim |
+| startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 8.69 | | at most 20 at slow_cold | startup |
 | buffer_stability | phase margin of the bias loop, deg | 69.8 | 60.5 | 78.0 | at least 45 | bufloop |
 
-The trim picked band 7 and tail code 3 at 27 C and 1.2 V on every process corner, and the
-swing and power above are those codes at the corner's own temperature and supply.
-`signoff run` draws its six mismatch samples at typical. Single-corner runs with
-`signoff sim` also drew them at the other corners: at fast_hot the least overlap was 133.4%,
-and at slow_cold five samples gave at least 111.9% while the sixth stopped in its operating
-point, before the fix in the design notes (Operating point failed in one mismatch sample).
-The off switches' peak gate-to-drain voltage is 1.40 V at
-typical, 1.27 V at slow_cold and 1.49 V at fast_hot, under the kit's 1.5 V (osc bench). In the
-startup bench, band 0 starts in 10.6 ns and band 15 in 19.6 ns at slow_cold, with first-period
-amplitudes of 1.10 and 0.73 mV, and after a change from band 0 to band 15 X settles in 9.9 ns.
+Every binding row is met on the extraction at the three corners. Both ends keep at least
+302 MHz of coverage (coverage_low at fast_hot), and start-up in band 15 takes 8.7 ns at
+slow_cold. The trim picked band 7 and tail code 3 at typical, band 7 and tail code 4 on the
+slow process and band 8 and tail code 3 on the fast one, each at 27 C and 1.2 V on its
+process. The swing and power above are those codes at the corner's own temperature and supply.
+The osc bench's other figures: power 4.02, 2.76 and 5.76 mW at band 8 and tail code 4; the off
+switches' largest gate-to-drain voltage is 0.96, 0.82 and 1.09 V at band 8, and 0.98, 0.85 and
+1.11 V in the worst legal state (band 0, tail code 7), against the kit's 1.5 V. In the startup
+bench at slow_cold, band 0 starts in 4.8 ns, the first-period amplitude of band 15 is 0.61 mV,
+and after a change from band 0 to band 15 X settles in 11.1 ns.
 
-Nothing is signed off yet, and the verdict is SIGNOFF OPEN. The model's rows, the control
-logic's rows, the three layouts and the planted faults that need them are not built, and they
-stand in signoff/pending. The stretch row for phase noise is printed as not measured and
-gates nothing. Start-up at slow_cold is met with only 2% to spare, on the schematic.
+### Schematic against extraction
+
+`make schematic` runs osc, tune, startup and trim on the schematics (`signoff sim --schematic`,
+outside CI). A drawn cell's schematic holds no wire loads, since LVS refuses ideal elements,
+and the design is centred on the extraction, so the schematic runs high. Its last run read:
+
+| Figure | corner | schematic | extracted | shift |
+|---|---|---|---|---|
+| band 8 frequency (osc), GHz | typical / slow_cold / fast_hot | 5.210 / 5.227 / 5.186 | 4.903 / 4.910 / 4.889 | -5.9% / -6.1% / -5.7% |
+| lowest frequency, GHz | typical / slow_cold / fast_hot | 4.608 / 4.557 / 4.646 | 4.411 / 4.364 / 4.448 | -197 / -193 / -198 MHz |
+| highest frequency, GHz | typical / slow_cold / fast_hot | 6.064 / 6.196 / 5.928 | 5.564 / 5.659 / 5.466 | -500 / -537 / -462 MHz |
+| least overlap, % of step | typical / slow_cold / fast_hot | 78.5 / 61.4 / 89.2 | 62.4 / 47.3 / 71.3 | -16.1 / -14.1 / -17.9 |
+| Kvco ratio | typical / slow_cold / fast_hot | 1.722 / 1.859 / 1.574 | 1.527 / 1.634 / 1.406 | -0.195 / -0.225 / -0.168 |
+| t90, band 15, tail code 0, ns | slow_cold | 8.01 | 8.69 | +0.68 |
+| swing at band 8, tail code 4 (osc), V | typical / slow_cold / fast_hot | 0.621 / 0.597 / 0.625 | 0.618 / 0.595 / 0.621 | -0.5% / -0.4% / -0.6% |
+| output span (osc), % of VDD | typical / slow_cold / fast_hot | 108.6 / 109.3 / 105.1 | 108.4 / 111.6 / 104.7 | -0.2 / +2.3 / -0.4 |
+
+Extraction takes more from the top of the range than from the bottom: the varactors' gate
+wiring adds fixed capacitance at each X node, which cuts band 0's Kvco, and that lowers the
+Kvco ratio too. On the schematic the Kvco ratio at slow_cold is 1.859, over the
+specification's 1.8; the rows judge the extraction. In the same schematic run the trim at
+slow_cold stopped: one of its tester readings (band 11, CTRL 1.0 V, 27 C, 1.2 V on the slow
+process) read 1.017 MHz between its last two 10-period windows, against the 1 MHz settling
+limit. The extracted trim at slow_cold settled at every reading. The cause on the schematic
+was not looked into.
+
+### Crossings
+
+`make crossings` runs crossings/crossings.toml (outside CI): osc, startup, trim and tune at
+five crossings of process, supply, temperature and passives, on the extracted cells, with the
+specification's limits and off-switch stress at most 1.5 V. Its last run passed every row
+(SIGNOFF PASS crossings, 987 s):
+
+| crossing | span, % of VDD | off stress, V | lowest, GHz | highest, GHz | overlap, % | Kvco ratio | trimmed swing, V | t90, ns |
+|---|---|---|---|---|---|---|---|---|
+| ff, 1.32 V, -40 C, bcs | 105.8 | 1.086 | 4.486 | 5.504 | 58.4 | 1.433 | 0.629 | 5.56 |
+| ff, 1.32 V, 85 C, wcs | 104.4 | 1.124 | 4.237 | 5.407 | 67.1 | 1.580 | 0.609 | 7.03 |
+| ff, 1.08 V, 85 C, wcs | 106.8 | 0.891 | 4.251 | 5.433 | 69.8 | 1.588 | 0.561 | 6.88 |
+| ss, 1.08 V, 85 C, wcs | 107.1 | 0.858 | 4.319 | 5.609 | 63.1 | 1.607 | 0.543 | 10.36 |
+| ss, 1.08 V, -40 C, bcs | 113.2 | 0.836 | 4.599 | 5.726 | 53.1 | 1.463 | 0.573 | 7.73 |
+
+Off stress is the worst legal state (band 0, tail code 7). The smallest coverage margin is
+151 MHz at the low end at ss, 1.08 V, -40 C, bcs. The tightest row is the trimmed swing at
+ss, 1.08 V, 85 C: 0.543 V against 0.54 V, with codes picked at 27 C and 1.2 V.
+
+### Mismatch
+
+`signoff run` draws the tune bench's six mismatch samples at typical, where the least overlap
+of the six was 62.3% (62.3 to 62.8%). `make mismatch` draws six at slow_cold and at fast_hot
+with `signoff sim` (outside CI). MISMATCH_RESULTS
+
+### Layout and the drawn cells' own sign-off
+
+Each drawn cell has a configuration of its own in signoff/ (kind analog), signed off in CI:
+DRC with the kit's deck, which holds the latch-up and wide-metal rules, LVS against its
+schematic, and one row on the cell alone, simulated from Magic's per-finger extraction.
+
+| Cell | Row | typical | slow_cold | fast_hot | Limit | Area, um2 | DRC | LVS |
+|---|---|---|---|---|---|---|---|---|
+| vco_core | core_gneg: -Re(Y_diff) x 280 Ohm at 5 GHz, 8 tail units | 1.91 | 2.03 | 1.85 | at least 1.5 | 1681 | no violation | 7 devices, 5 ports match |
+| vco_coarse | coarse_on_off: all units on over all off at 5 GHz | 4.49 | 4.96 | 4.19 | at least 4 | 8695 | no violation | 126 devices, 8 ports match |
+| vco_series | series_span: band 15 span over CTRL 0.2 to 1.0 V, fF | 71.8 | 72.2 | 68.2 | at least 46.4 | 10687 | no violation | 115 devices, 9 ports match |
+
+These are the last runs of `signoff run signoff/vco_core.toml` and its two siblings, each
+SIGNOFF PASS in 9 to 11 s.
+
+The pictures doc/vco_core.png, doc/vco_coarse.png and doc/vco_series.png are generated from
+the GDS by layout/png.py. The layouts are one Magic Tcl script a cell (layout/*.tcl), placing
+the kit's generators: the cross-coupled pairs interdigitated with dummies, each array mirrored
+about the differential axis with the MSB's units split around the centre, and the varactors in
+an isolated p-well (nBuLay under, an NWell ring to VDD, a p-tap to CTRL). Every port and every
+net that a bench saves or probes is labelled on metal.
+
+### Planted faults
+
+Each is a patch that signoff applies to a copy, never a switch in the product:
+
+- tests/faults/inductor_digits.patch (signoff/masvarel.toml): the tank inductor typed as
+  0.97 nH in place of 0.79 nH. Caught by function_typical: band 8 at 4.411 GHz at typical.
+- tests/faults/coarse_gate_via.patch (signoff/vco_coarse.toml): the via from Metal3 to Metal4
+  on the LSB unit's switch gate left out. Caught by LVS.
+
+### Verdict
+
+Nothing is signed off yet, and the verdict of signoff/masvarel.toml is SIGNOFF OPEN. The
+model's rows (phase_noise, pn_spread, model_agreement), the control logic's rows, and the
+model and logic faults are not built, and they stand in signoff/pending. The stretch row for
+phase noise is printed as not measured and gates nothing.
 
 ## Running it
 
-You need ngspice, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 or later and the `signoff`
-command installed on the machine. `signoff` is the project's sign-off tool, and its last line
-is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
-the pending list.
+You need ngspice, Magic, Netgen and KLayout with the IHP SG13G2 kit under $PDK_ROOT,
+Python 3.11 or later and the `signoff` command installed on the machine. `signoff` is the
+project's sign-off tool, and its last line is the verdict. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is on the pending list.
 
 Two commands do all the set-up on a fresh machine and run the project:
 
 ```
 make osc     # the oscillator at typical: prints frequency, swing and power
-make test    # the measurement and trim tests (pytest)
+make test    # the measurement, trim and finger-merge tests (pytest)
 ```
 
-`make signoff` runs `signoff run` on the configuration, and .ci/run is the whole of CI: it
-installs what it uses, runs the tests and then `signoff run`. The last whole CI run took
-18 minutes (1101 s) on 8 cores, against an aim of 30 minutes. Most of it is the tune bench, which runs
-32 transients at each corner and at each of six mismatch samples at typical.
+`make layout` draws the three cells into build/layout, `make extracted` extracts them and
+merges their fingers into build/merged, and `make signoff` runs `signoff run` on the
+configuration. `make crossings`, `make mismatch` and `make schematic` are the runs above,
+kept out of CI. .ci/run is the whole of CI: it installs what it uses, runs the tests, draws
+and extracts the cells, and runs `signoff run` on every configuration in signoff/.
+
+## CI time
+
+CI aims at 30 minutes on 8 cores. The last whole CI run, `.ci/run` on a clean clone, took
+CI_WALL. One extracted transient takes 22 s of CPU for 15 ns at typical and 30 s for 22 ns at
+slow_cold (tune bench, 32 transients in 716 and 964 s, one core each). Each ngspice run uses
+one core, and signoff runs up to eight at once. The budget, from the last whole run of
+`signoff run signoff/masvarel.toml` (spec 1363 s, faults 78 s):
+
+| Job | Runs | CPU a run | CPU in all |
+|---|---|---|---|
+| make test, make layout extracted | 1 | 4 s and 7 s | 11 s |
+| osc | 3 corners | 45 s | 2.3 min |
+| tune | 3 corners and 6 mismatch samples at typical | 12 min (16 at slow_cold) | 110 min |
+| trim | 3 corners, 10 or 11 transients each | 4.7 to 5.8 min | 16 min |
+| startup | slow_cold | 2.7 min | 2.7 min |
+| bufloop | 3 corners, AC | under 1 s | under 1 min |
+| fault inductor_digits | osc at typical | 78 s | 1.3 min |
+| vco_core, vco_coarse, vco_series | DRC, LVS, extraction and one AC bench each | 9 to 11 s | 0.5 min |
+| room for the model bench | 32 transients a corner, 3 corners | about 12 to 16 min | about 45 min |
+
+Today's jobs hold about 133 minutes of CPU, 17 minutes on eight cores if they packed
+perfectly. The nine tune runs are the long jobs: with the three model runs to come there are
+twelve jobs of 12 to 16 minutes for eight cores, so two waves of them, about 28 minutes
+before the short jobs. The levers left are the transients' length, now set by the read
+window's settling (15 ns, 22 ns at 1.08 V), and the model reading its tank from AC runs
+wherever it does not need a transient.
 
 ## Benches
 
 | Bench | Runs | Prints | Rows |
 |---|---|---|---|
-| osc | band 8, tail code 4, CTRL 0.6 V, 25 ns | freq_ghz, swing_v, drive_pct, power_mw, off_stress_v | function_typical, function |
-| tune | 16 bands at CTRL 0.2 and 1.0 V, tail code 4 | f_low_ghz, f_high_ghz, overlap_min_pct, kvco_ratio | coverage_low, coverage_high, band_overlap, band_overlap_mismatch, kvco_ratio |
+| osc | band 8, tail code 4, CTRL 0.6 V, 22 ns; then band 0, tail code 7, 15 ns | freq_ghz, swing_v, drive_pct, power_mw, off_stress_v, off_stress_worst_v | function_typical, function |
+| tune | 16 bands at CTRL 0.2 and 1.0 V, tail code 4, 15 ns (22 ns at 1.08 V) | f_low_ghz, f_high_ghz, overlap_min_pct, kvco_ratio | coverage_low, coverage_high, band_overlap, band_overlap_mismatch, kvco_ratio |
 | trim | band and tail search at 27 C and 1.2 V, then the part at the corner | band, tail, swing_v, power_mw | swing_trimmed, power |
 | startup | tail code 0 in bands 0 and 15, then a band change while running | t90_ns, first_peak_b*_mv, x_settle_ns | startup |
 | bufloop | AC loop gain of the buffer's self-bias loop | pm_deg | buffer_stability |
-| varactor_cv, tank_ac, buf_tran | block benches used to size the arrays and the buffer | C-V, tank Q, buffer drive | none |
+| gneg, coarse_ratio, span | one drawn cell alone (signoff/vco_*.toml) | see above | core_gneg, coarse_on_off, series_span |
+| varactor_cv, tank_ac, buf_tran | block benches used to size the arrays and the buffer, run on the schematic with `signoff sim ... --schematic` | C-V, tank Q per band, buffer drive | none |
 
 Every transient starts at EN's rising edge with 1 mV across the tank and no inductor current.
 EN and the codes come through kit standard cells, CTRL through 1 kOhm and the loop filter's
 20 pF, and IREF from a source with 200 kOhm of output resistance. Each output is loaded by the
 divide-by-two latch's input transistors (bench/div2_load.sp). A frequency reading fails as
-unsettled unless its last two 10-period windows agree within 1 MHz.
+unsettled unless its last two 10-period windows agree within 1 MHz. Every net that a bench
+saves is a labelled net of the extracted cells, and no bench sets a .nodeset.
 
-The timestep is 4 ps. At typical it reads 5.8 MHz (0.12%) below a 1 ps step in the osc bench
-(4.89516 against 4.90097 GHz), and a 25 ns osc transient takes about 35 s of CPU against 124 s
-at 1 ps.
+The timestep is 4 ps. At typical it reads 5.8 MHz (0.12%) below a 1 ps step in the osc bench,
+measured once on the first whole circuit (schematic, 4.89516 against 4.90097 GHz).
 
 ## Documents
 

@@ -135,6 +135,14 @@ VDD, made in each array by a diode-connected PMOS over a long NMOS sink with a 0
 VOFF reads 0.69 V at typical, 0.52 V at slow_cold and 0.87 V at fast_hot. The worst state
 reads 1.00 V at typical, 1.13 V at fast_hot and 1.12 V at the fast, cold crossing
 (osc bench, schematic). The rail is settled before EN rises, since it depends on VDD alone.
+What the rail costs was measured once by tying VOFF to VDD in a copy of today's schematic
+(tank_ac at typical, startup at slow_cold). An off coarse unit's capacitance rises from 6.94 to
+7.28 fF with VOFF, since its switch's drain junction sees less reverse bias, and that takes
+23 MHz from the top of the range (6.478 to 6.455 GHz in tank_ac, whose stand-in for the core and
+buffers puts the range higher than the whole circuit); band 15, every unit on, does not move.
+The off array's loss halves (its 1/Q at band 0 from 0.00064 to 0.00032), so the tank's Q is
+8.84 against 8.77 at band 0 and 8.29 against 8.27 at band 8. t90 in band 15 is 8.01 ns either
+way, and X settles after a band change in 10.5 ns with VOFF against 12.3 ns without.
 
 ### Probe names collided with a port
 The first cut of the probe nets named the coarse unit's switch nodes A<k> and B<k> at the
@@ -160,7 +168,12 @@ a ratio of 1.19, so 100 MHz could not be kept at both ends. The coarse unit grew
 6.9 um square and the coarse base pair shrank from 5.5 to 3.3 um square, which spans 4.37 to
 5.47 GHz at typical (ratio 1.25). The wider array raised band 0's Kvco to 1.43 times band
 15's, so the series base capacitor went from 18 to 16.5 um square and the series unit from
-3.3 to 3.6 um square, which brings it back to 1.25 at typical.
+3.3 to 3.6 um square, which brings it back to 1.25 at typical. The wider range costs Q in the
+lower bands, where more on units add their switches' loss. With the coarse unit at 6.1 um in a
+copy of today's schematic (7.8 um, next notes), tank_ac at typical reads Q 8.63 at band 8 and
+8.57 at band 15, against 8.29 and 8.15 with 7.8 um, and the coarse array's share of 1/Q at
+band 8 is 0.0051 against 0.0131. These Q figures hold the inductor's Q of 12 and the bench's
+stand-in for the core and buffers (1.6 kOhm).
 
 ### Extraction moved the range down by 8%
 The first extraction of the drawn core and arrays put band 0 at 5.04 GHz and band 15 at
@@ -171,9 +184,12 @@ wiring adds about 80 fF at each X node, which also cut band 0's Kvco from 155 to
 overlap of bands 0 and 1 fell to 21%, under the specification's 30%. Three changes followed: the
 series base capacitor went from 16.5 to 20 um square (band 0's fine range back to 1.6 steps),
 the coarse unit from 6.9 to 7.5 um square (ratio 1.24), and the inductor from 1.0 to 0.84 nH,
-with its two loss resistors scaled to keep Q at 12, which centres the extracted range on
-4.9 GHz. The extracted range is now 4.35 to 5.40 GHz at typical, at least 200 MHz inside both
-limits at every corner and crossing, with the top overlap at least 46% (slow_cold).
+with its two loss resistors scaled to keep Q at 12, which centred the extracted range on
+4.9 GHz: 4.35 to 5.40 GHz at typical, with the top overlap at least 46% (slow_cold). The coarse
+unit later grew to 7.8 um (Coarse on/off ratio under 4 on the layout) and the inductor went to
+0.79 nH. The whole run on the extraction now reads 4.41 to 5.56 GHz at typical, and the lowest
+frequency stays at least 151 MHz under 4.75 GHz and the highest at least 357 MHz over 5.05 GHz
+at the three corners and the five crossings (`signoff run` and `make crossings`).
 
 ### Start-up on the extracted tank
 The wider range and the extraction raised band 15's capacitance to 1.6 pF, and the smaller
@@ -183,10 +199,11 @@ there and to 18 ns at slow_cold. The core was headroom-limited: ten tail units i
 eight, longer or wider tail legs, all passed the same 1.0 to 1.16 mA, with the tail at 0.1 V.
 Two changes fixed it. The PMOS pair's n-well sits on NWB, forward-biased by 0.21 V (fast_hot) to
 0.46 V (-40 C) from a subthreshold PMOS diode, which frees headroom where the thresholds are
-highest. Eight boost units run for the first 6 to 11 ns after EN, timed by a MOS-charged MIM and
-a NOR, so the lowest tail code keeps its steady current. t90 is now 8.5 ns at slow_cold and
-10.8 ns at ss, 1.08 V, 85 C on the extracted tank (9.8 ns there on the schematic). Without the
-well bias the boost alone left slow_cold at 21 ns.
+highest. Boost units run for the first 6 to 11 ns after EN, timed by a MOS-charged MIM and
+a NOR, so the lowest tail code keeps its steady current. Without the well bias, eight boost
+units left slow_cold at 21 ns. With the well bias and twelve boost units, t90 is 8.7 ns at
+slow_cold (`signoff run`) and 10.4 ns at ss, 1.08 V, 85 C (`make crossings`), both on the
+extracted tank.
 
 ### Merged fingers in the extracted netlist
 Magic extracts each finger as a device of its own (302 in the core, 440 varactor fingers), and
@@ -205,4 +222,18 @@ capacitance. The 7.5 um unit raised it to 3.96. A 20 um switch was tried next, b
 script's unit pitch then shorted the bit lines (LVS), so the switch stayed at 24 um and the unit
 went to 7.8 um square: 4.19 at fast_hot, 4.49 at typical and 4.96 at slow_cold. The larger step
 was balanced by a 21 um series base capacitor, which keeps the top bands' fine range at about
-1.5 steps.
+1.5 steps, and the larger units lowered band 8, so the inductor went from 0.84 to 0.79 nH: band 8
+reads 4.90 GHz at typical on the extraction (osc bench).
+
+### A planted fault that no longer reached its row
+The first circuit fault changed the coarse array's base capacitor in ip/vco_coarse.sp. Once the
+coarse array was drawn, every bench simulated its extraction, so a patch to its schematic could
+not move function_typical, and after the base pair went to 3.3 um the patch no longer applied.
+The fault is now a slip in a block that stays a netlist: the tank inductor typed as 0.97 nH in
+place of 0.79 nH, which puts band 8 at 4.41 GHz at typical (`signoff run`, faults).
+
+### A block bench left behind
+No row runs bench/tank_ac.sp, so it kept the 1 nH inductor written into it, the coarse unit's
+old ports and the inner names of the unit subcircuits after those changed, and it no longer ran.
+It now takes ip/inductor.sp and the arrays' own nets (SA0, SP0) and runs on the schematic with
+`signoff sim signoff/masvarel.toml tank_ac --schematic`.
