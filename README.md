@@ -57,8 +57,8 @@ arrays (band 0 is the highest frequency), the tail code T[2:0] sets the current 
 
 ## Results
 
-vco_core, vco_coarse and vco_series are drawn (layout/), and every bench below simulates
-their extraction: Magic's netlist with its wiring capacitance, with each device's fingers
+vco_core, vco_coarse and vco_series are drawn (layout/), and every row below that holds them
+simulates their extraction ("extracted" in the table): Magic's netlist with its wiring capacitance, with each device's fingers
 merged into one device (layout/merge_fingers.py). vco_tail, vco_buf and the inductor are not
 drawn and are simulated from their SPICE netlists. The table is the last whole run,
 `signoff run signoff/masvarel.toml`, which writes the same figures to
@@ -68,19 +68,19 @@ the three extracted cells and its notes name vco_tail and vco_buf as the cells w
 layout. A single bench at one corner runs with
 `signoff sim signoff/masvarel.toml BENCH --corner CORNER`.
 
-| Row | Figure | typical | slow_cold | fast_hot | Limit | Bench |
-|---|---|---|---|---|---|---|
-| function_typical | band 8 frequency, GHz | 4.903 | | | 4.75 to 5.05 at typical | osc |
-| function | output span at the divider, % of VDD | 108.4 | 111.6 | 104.7 | at least 90 | osc |
-| coverage_low | lowest frequency, GHz | 4.411 | 4.364 | 4.448 | at most 4.75 | tune |
-| coverage_high | highest frequency, GHz | 5.564 | 5.659 | 5.466 | at least 5.05 | tune |
-| band_overlap | least overlap, % of step | 62.4 | 47.3 | 71.3 | at least 30 | tune |
-| band_overlap_mismatch | least overlap of 6 samples, % of step | 62.3 | | | at least 30 | tune |
-| kvco_ratio | largest over smallest Kvco | 1.527 | 1.634 | 1.406 | at most 1.8 | tune |
-| swing_trimmed | differential peak swing, V | 0.587 | 0.605 | 0.581 | 0.54 to 0.66 | trim |
-| power | supply power with trimmed codes, mW | 3.86 | | | at most 8 at typical | trim |
-| startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 8.69 | | at most 20 at slow_cold | startup |
-| buffer_stability | phase margin of the bias loop, deg | 69.8 | 60.5 | 78.0 | at least 45 | bufloop |
+| Row | Figure | typical | slow_cold | fast_hot | Limit | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| function_typical | band 8 frequency, GHz | 4.903 | | | 4.75 to 5.05 at typical | osc | extracted |
+| function | output span at the divider, % of VDD | 108.4 | 111.6 | 104.7 | at least 90 | osc | extracted |
+| coverage_low | lowest frequency, GHz | 4.411 | 4.364 | 4.448 | at most 4.75 | tune | extracted |
+| coverage_high | highest frequency, GHz | 5.564 | 5.659 | 5.466 | at least 5.05 | tune | extracted |
+| band_overlap | least overlap, % of step | 62.4 | 47.3 | 71.3 | at least 30 | tune | extracted |
+| band_overlap_mismatch | least overlap of 6 samples, % of step | 62.3 | | | at least 30 | tune | extracted |
+| kvco_ratio | largest over smallest Kvco | 1.527 | 1.634 | 1.406 | at most 1.8 | tune | extracted |
+| swing_trimmed | differential peak swing, V | 0.587 | 0.605 | 0.581 | 0.54 to 0.66 | trim | extracted |
+| power | supply power with trimmed codes, mW | 3.86 | | | at most 8 at typical | trim | extracted |
+| startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 8.69 | | at most 20 at slow_cold | startup | extracted |
+| buffer_stability | phase margin of the bias loop, deg | 69.8 | 60.5 | 78.0 | at least 45 | bufloop | schematic: vco_buf alone, not drawn |
 
 Every binding row is met on the extraction at the three corners. Both ends keep at least
 302 MHz of coverage (coverage_low at fast_hot), and start-up in band 15 takes 8.7 ns at
@@ -142,7 +142,18 @@ ss, 1.08 V, 85 C: 0.543 V against 0.54 V, with codes picked at 27 C and 1.2 V.
 
 `signoff run` draws the tune bench's six mismatch samples at typical, where the least overlap
 of the six was 62.3% (62.3 to 62.8%). `make mismatch` draws six at slow_cold and at fast_hot
-with `signoff sim` (outside CI). MISMATCH_RESULTS
+with `signoff sim` (outside CI). Its last run, on the extracted cells:
+
+| corner | least overlap, % of step | lowest, GHz | highest, GHz | Kvco ratio |
+|---|---|---|---|---|
+| slow_cold, nominal | 47.3 | 4.364 | 5.659 | 1.634 |
+| slow_cold, 6 samples | 47.0 to 47.7 | 4.360 to 4.366 | 5.648 to 5.672 | 1.629 to 1.640 |
+| fast_hot, nominal | 71.3 | 4.448 | 5.466 | 1.406 |
+| fast_hot, 6 samples | 71.4 to 71.8 | 4.444 to 4.453 | 5.458 to 5.476 | 1.403 to 1.408 |
+
+Every sample at slow_cold, sample 5 included, whose operating point once failed on the
+schematic (design notes, Operating point failed in one mismatch sample), solved its operating
+point and read all 32 transients.
 
 ### Layout and the drawn cells' own sign-off
 
@@ -216,7 +227,7 @@ one core, and signoff runs up to eight at once. The budget, from the last whole 
 | osc | 3 corners | 45 s | 2.3 min |
 | tune | 3 corners and 6 mismatch samples at typical | 12 min (16 at slow_cold) | 110 min |
 | trim | 3 corners, 10 or 11 transients each | 4.7 to 5.8 min | 16 min |
-| startup | slow_cold | 2.7 min | 2.7 min |
+| startup | slow_cold | 2.7 min | 2.7 min | extracted |
 | bufloop | 3 corners, AC | under 1 s | under 1 min |
 | fault inductor_digits | osc at typical | 78 s | 1.3 min |
 | vco_core, vco_coarse, vco_series | DRC, LVS, extraction and one AC bench each | 9 to 11 s | 0.5 min |
@@ -236,7 +247,7 @@ wherever it does not need a transient.
 | osc | band 8, tail code 4, CTRL 0.6 V, 22 ns; then band 0, tail code 7, 15 ns | freq_ghz, swing_v, drive_pct, power_mw, off_stress_v, off_stress_worst_v | function_typical, function |
 | tune | 16 bands at CTRL 0.2 and 1.0 V, tail code 4, 15 ns (22 ns at 1.08 V) | f_low_ghz, f_high_ghz, overlap_min_pct, kvco_ratio | coverage_low, coverage_high, band_overlap, band_overlap_mismatch, kvco_ratio |
 | trim | band and tail search at 27 C and 1.2 V, then the part at the corner | band, tail, swing_v, power_mw | swing_trimmed, power |
-| startup | tail code 0 in bands 0 and 15, then a band change while running | t90_ns, first_peak_b*_mv, x_settle_ns | startup |
+| startup | tail code 0 in bands 0 and 15, then a band change while running | t90_ns, first_peak_b*_mv, x_settle_ns | startup | extracted |
 | bufloop | AC loop gain of the buffer's self-bias loop | pm_deg | buffer_stability |
 | gneg, coarse_ratio, span | one drawn cell alone (signoff/vco_*.toml) | see above | core_gneg, coarse_on_off, series_span |
 | varactor_cv, tank_ac, buf_tran | block benches used to size the arrays and the buffer, run on the schematic with `signoff sim ... --schematic` | C-V, tank Q per band, buffer drive | none |
