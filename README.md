@@ -151,9 +151,10 @@ with `signoff sim` (outside CI). Its last run, on the extracted cells:
 | fast_hot, nominal | 71.3 | 4.448 | 5.466 | 1.406 |
 | fast_hot, 6 samples | 71.4 to 71.8 | 4.444 to 4.453 | 5.458 to 5.476 | 1.403 to 1.408 |
 
-Every sample at slow_cold, sample 5 included, whose operating point once failed on the
-schematic (design notes, Operating point failed in one mismatch sample), solved its operating
-point and read all 32 transients.
+All six samples at slow_cold solved their operating points and read all 32 transients. The
+sample that once stopped in its operating point there (design notes, Operating point failed in
+one mismatch sample) ran on an earlier schematic; the extracted cells hold other devices, so
+this run repeats the condition, not that draw.
 
 ### Layout and the drawn cells' own sign-off
 
