@@ -217,29 +217,30 @@ and extracts the cells, and runs `signoff run` on every configuration in signoff
 ## CI time
 
 CI aims at 30 minutes on 8 cores. The last whole CI run, `.ci/run` on a clean clone, took
-CI_WALL. One extracted transient takes 22 s of CPU for 15 ns at typical and 30 s for 22 ns at
-slow_cold (tune bench, 32 transients in 716 and 964 s, one core each). Each ngspice run uses
-one core, and signoff runs up to eight at once. The budget, from the last whole run of
-`signoff run signoff/masvarel.toml` (spec 1363 s, faults 78 s):
+20 minutes (1208 s) on 8 cores. Of that, `signoff run signoff/masvarel.toml` took 1134 s for
+its rows and 44 s for its fault, with the same figures as the table above. One extracted
+transient takes 18 s of CPU for 15 ns at typical and 25 s for 22 ns at slow_cold (tune bench,
+32 transients in 588 and 794 s). Each ngspice run uses one core, and signoff runs up to eight
+at once. The budget below comes from that run's folders:
 
 | Job | Runs | CPU a run | CPU in all |
 |---|---|---|---|
 | make test, make layout extracted | 1 | 4 s and 7 s | 11 s |
-| osc | 3 corners | 45 s | 2.3 min |
-| tune | 3 corners and 6 mismatch samples at typical | 12 min (16 at slow_cold) | 110 min |
-| trim | 3 corners, 10 or 11 transients each | 4.7 to 5.8 min | 16 min |
-| startup | slow_cold | 2.7 min | 2.7 min | extracted |
+| osc | 3 corners | 44 to 49 s | 2.3 min |
+| tune | 3 corners and 6 mismatch samples at typical | 9 to 10 min (13 at slow_cold) | 92 min |
+| trim | 3 corners, 10 or 11 transients each | 3.6 to 4.7 min | 12.6 min |
+| startup | slow_cold | 2.1 min | 2.1 min |
 | bufloop | 3 corners, AC | under 1 s | under 1 min |
-| fault inductor_digits | osc at typical | 78 s | 1.3 min |
+| fault inductor_digits | osc at typical | 44 s | 0.7 min |
 | vco_core, vco_coarse, vco_series | DRC, LVS, extraction and one AC bench each | 9 to 11 s | 0.5 min |
-| room for the model bench | 32 transients a corner, 3 corners | about 12 to 16 min | about 45 min |
+| room for the model bench | 32 transients a corner, 3 corners | about 10 to 13 min | about 35 min |
 
-Today's jobs hold about 133 minutes of CPU, 17 minutes on eight cores if they packed
-perfectly. The nine tune runs are the long jobs: with the three model runs to come there are
-twelve jobs of 12 to 16 minutes for eight cores, so two waves of them, about 28 minutes
-before the short jobs. The levers left are the transients' length, now set by the read
-window's settling (15 ns, 22 ns at 1.08 V), and the model reading its tank from AC runs
-wherever it does not need a transient.
+Today's jobs hold about 110 minutes of CPU, 14 minutes on eight cores if they packed
+perfectly. The nine tune runs are the long jobs, so the ninth waits for a free core and the
+rows take 19 minutes. With the three model runs to come there are twelve jobs of 10 to 13
+minutes for eight cores, two waves of them, about 25 minutes before the short jobs. The levers
+left are the transients' length, now set by the read window's settling (15 ns, 22 ns at
+1.08 V), and the model reading its tank from AC runs wherever it does not need a transient.
 
 ## Benches
 
