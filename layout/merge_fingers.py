@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUMMED = ("w", "as", "ad", "ps", "pd")
+KNOWN = ("w", "l", "as", "ad", "ps", "pd", "pre_layout")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -30,22 +30,38 @@ def merge(lines):
         params = dict(word.split("=", 1) for word in words[6:])
         if "l" not in params or "w" not in params:
             raise ValueError(f"device without w or l: {line}")
+        unknown = sorted(set(params) - set(KNOWN))
+        if unknown:
+            raise ValueError(f"device with {', '.join(unknown)}, which a merge would drop: {line}")
         key = (model, gate, bulk, params["l"], tuple(sorted((drain, source))))
         if key not in groups:
-            groups[key] = {"drain": drain, "source": source, "count": 0, **{name: 0.0 for name in SUMMED}}
+            groups[key] = {"drain": drain, "source": source, "count": 0, "w": 0.0, "area": {}, "perimeter": {}}
             order.append(key)
         group = groups[key]
         group["count"] += 1
-        for name in SUMMED:
-            group[name] += value(params.get(name, "0"))
+        group["w"] += value(params["w"])
+
+        # keep each diffusion's area and perimeter with its own net, since fingers alternate
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            group["area"][net] = group["area"].get(net, 0.0) + value(params.get(area, "0"))
+            group["perimeter"][net] = group["perimeter"].get(net, 0.0) + value(params.get(perimeter, "0"))
 
     # write one device a group, with its fingers as ng
     merged = []
     for index, key in enumerate(order):
         model, gate, bulk, length, _ = key
         group = groups[key]
-        sizes = " ".join(f"{name}={group[name]:.6g}" for name in SUMMED)
-        merged.append(f"XM{index} {group['drain']} {gate} {group['source']} {bulk} {model} {sizes} l={length} ng={group['count']}")
+        drain, source = group["drain"], group["source"]
+        share = 0.5 if drain == source else 1.0
+        sizes = {
+            "w": group["w"],
+            "as": group["area"][source] * share,
+            "ad": group["area"][drain] * share,
+            "ps": group["perimeter"][source] * share,
+            "pd": group["perimeter"][drain] * share,
+        }
+        text = " ".join(f"{name}={number:.6g}" for name, number in sizes.items())
+        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} {text} l={length} ng={group['count']}")
     return others, merged
 
 

@@ -52,3 +52,23 @@ def test_garbled_width_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         merge_fingers.main(["merge", str(CASES / "no_such.spice"), str(tmp_path / "none.spice")])
+
+
+def test_diffusions_stay_with_their_nets(tmp_path):
+    target = tmp_path / "swapped.spice"
+    assert merge_fingers.main(["merge", str(CASES / "merge_swapped.spice"), str(target)]) == 0
+    (params,) = devices(target).values()
+    line = next(line for line in target.read_text().splitlines() if line.startswith("XM"))
+    drain, source = line.split()[1], line.split()[3]
+    on_net = {drain: (params["ad"], params["pd"]), source: (params["as"], params["ps"])}
+
+    # A holds X0's drain and X1's source, VSS the other two
+    assert float(on_net["A"][0]) == pytest.approx(3e-12)
+    assert float(on_net["A"][1]) == pytest.approx(10e-6)
+    assert float(on_net["VSS"][0]) == pytest.approx(8e-12)
+    assert float(on_net["VSS"][1]) == pytest.approx(20e-6)
+
+
+def test_unknown_parameter_fails(tmp_path):
+    with pytest.raises(ValueError, match="m"):
+        merge_fingers.main(["merge", str(CASES / "merge_multiplier.spice"), str(tmp_path / "m.spice")])

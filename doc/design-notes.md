@@ -214,6 +214,11 @@ than on Magic's per-finger one (5.036 against 5.122 GHz at typical): with ng the
 takes the fingers' shared diffusion from the summed areas, and the per-finger form gives each
 finger its own edge. signoff checks the merged netlist against the schematic and Magic's
 capacitance, and the cells' own configurations sign off Magic's per-finger netlist.
+The first merge summed the source areas of all fingers into one figure and the drain areas into
+another, but adjacent fingers swap drain and source, so each coarse switch's two nodes got the
+mean of their diffusions (5.46 um2 each, where the layout and the schematic have 6.36 and 4.56).
+The merge now keeps each diffusion's area and perimeter with its own net, and it fails on any
+device parameter it would drop, such as m (tests/test_merge.py).
 
 ### Coarse on/off ratio under 4 on the layout
 The extracted coarse array read an on/off ratio of 3.54 at fast_hot against the architecture's
