@@ -71,12 +71,12 @@ layout. A single bench at one corner runs with
 | Row | Figure | typical | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | function_typical | band 8 frequency, GHz | 4.903 | | | 4.75 to 5.05 at typical | osc | extracted |
-| function | output span at the divider, % of VDD | 108.4 | 111.6 | 104.7 | at least 90 | osc | extracted |
+| function | output span at the divider, % of VDD | 108.4 | 111.4 | 104.6 | at least 90 | osc | extracted |
 | coverage_low | lowest frequency, GHz | 4.411 | 4.364 | 4.448 | at most 4.75 | tune | extracted |
-| coverage_high | highest frequency, GHz | 5.564 | 5.659 | 5.466 | at least 5.05 | tune | extracted |
+| coverage_high | highest frequency, GHz | 5.564 | 5.660 | 5.466 | at least 5.05 | tune | extracted |
 | band_overlap | least overlap, % of step | 62.4 | 47.3 | 71.3 | at least 30 | tune | extracted |
-| band_overlap_mismatch | least overlap of 6 samples, % of step | 62.3 | | | at least 30 | tune | extracted |
-| kvco_ratio | largest over smallest Kvco | 1.527 | 1.634 | 1.406 | at most 1.8 | tune | extracted |
+| band_overlap_mismatch | least overlap of 6 samples, % of step | 62.1 | | | at least 30 | tune | extracted |
+| kvco_ratio | largest over smallest Kvco | 1.528 | 1.635 | 1.406 | at most 1.8 | tune | extracted |
 | swing_trimmed | differential peak swing, V | 0.587 | 0.605 | 0.581 | 0.54 to 0.66 | trim | extracted |
 | power | supply power with trimmed codes, mW | 3.86 | | | at most 8 at typical | trim | extracted |
 | startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 8.69 | | at most 20 at slow_cold | startup | extracted |
@@ -88,8 +88,8 @@ slow_cold. The trim picked band 7 and tail code 3 at typical, band 7 and tail co
 slow process and band 8 and tail code 3 on the fast one, each at 27 C and 1.2 V on its
 process. The swing and power above are those codes at the corner's own temperature and supply.
 The osc bench's other figures: power 4.02, 2.76 and 5.76 mW at band 8 and tail code 4; the off
-switches' largest gate-to-drain voltage is 0.96, 0.82 and 1.09 V at band 8, and 0.98, 0.85 and
-1.11 V in the worst legal state (band 0, tail code 7), against the kit's 1.5 V. In the startup
+switches' largest gate-to-drain voltage is 0.96, 0.83 and 1.09 V at band 8, and 0.98, 0.85 and
+1.12 V in the worst legal state (band 0, tail code 7), against the kit's 1.5 V. In the startup
 bench at slow_cold, band 0 starts in 4.8 ns, the first-period amplitude of band 15 is 0.61 mV,
 and after a change from band 0 to band 15 X settles in 11.1 ns.
 
@@ -103,12 +103,12 @@ and the design is centred on the extraction, so the schematic runs high. Its las
 |---|---|---|---|---|
 | band 8 frequency (osc), GHz | typical / slow_cold / fast_hot | 5.210 / 5.227 / 5.186 | 4.903 / 4.910 / 4.889 | -5.9% / -6.1% / -5.7% |
 | lowest frequency, GHz | typical / slow_cold / fast_hot | 4.608 / 4.557 / 4.646 | 4.411 / 4.364 / 4.448 | -197 / -193 / -198 MHz |
-| highest frequency, GHz | typical / slow_cold / fast_hot | 6.064 / 6.196 / 5.928 | 5.564 / 5.659 / 5.466 | -500 / -537 / -462 MHz |
-| least overlap, % of step | typical / slow_cold / fast_hot | 78.5 / 61.4 / 89.2 | 62.4 / 47.3 / 71.3 | -16.1 / -14.1 / -17.9 |
-| Kvco ratio | typical / slow_cold / fast_hot | 1.722 / 1.859 / 1.574 | 1.527 / 1.634 / 1.406 | -0.195 / -0.225 / -0.168 |
+| highest frequency, GHz | typical / slow_cold / fast_hot | 6.064 / 6.196 / 5.928 | 5.564 / 5.660 / 5.466 | -500 / -536 / -462 MHz |
+| least overlap, % of step | typical / slow_cold / fast_hot | 78.5 / 61.4 / 89.2 | 62.4 / 47.3 / 71.3 | -16.1 / -14.2 / -17.9 |
+| Kvco ratio | typical / slow_cold / fast_hot | 1.722 / 1.859 / 1.574 | 1.528 / 1.635 / 1.406 | -0.194 / -0.224 / -0.168 |
 | t90, band 15, tail code 0, ns | slow_cold | 8.01 | 8.69 | +0.68 |
 | swing at band 8, tail code 4 (osc), V | typical / slow_cold / fast_hot | 0.621 / 0.597 / 0.625 | 0.618 / 0.595 / 0.621 | -0.5% / -0.4% / -0.6% |
-| output span (osc), % of VDD | typical / slow_cold / fast_hot | 108.6 / 109.3 / 105.1 | 108.4 / 111.6 / 104.7 | -0.2 / +2.3 / -0.4 |
+| output span (osc), % of VDD | typical / slow_cold / fast_hot | 108.6 / 109.3 / 105.1 | 108.4 / 111.4 / 104.6 | -0.2 / +2.1 / -0.5 |
 
 Extraction takes more from the top of the range than from the bottom: the varactors' gate
 wiring adds fixed capacitance at each X node, which cuts band 0's Kvco, and that lowers the
@@ -124,15 +124,15 @@ was not looked into.
 `make crossings` runs crossings/crossings.toml (outside CI): osc, startup, trim and tune at
 five crossings of process, supply, temperature and passives, on the extracted cells, with the
 specification's limits and off-switch stress at most 1.5 V. Its last run passed every row
-(SIGNOFF PASS crossings, 987 s):
+(SIGNOFF PASS crossings, 2069 s, beside the mismatch run below):
 
 | crossing | span, % of VDD | off stress, V | lowest, GHz | highest, GHz | overlap, % | Kvco ratio | trimmed swing, V | t90, ns |
 |---|---|---|---|---|---|---|---|---|
-| ff, 1.32 V, -40 C, bcs | 105.8 | 1.086 | 4.486 | 5.504 | 58.4 | 1.433 | 0.629 | 5.56 |
-| ff, 1.32 V, 85 C, wcs | 104.4 | 1.124 | 4.237 | 5.407 | 67.1 | 1.580 | 0.609 | 7.03 |
-| ff, 1.08 V, 85 C, wcs | 106.8 | 0.891 | 4.251 | 5.433 | 69.8 | 1.588 | 0.561 | 6.88 |
-| ss, 1.08 V, 85 C, wcs | 107.1 | 0.858 | 4.319 | 5.609 | 63.1 | 1.607 | 0.543 | 10.36 |
-| ss, 1.08 V, -40 C, bcs | 113.2 | 0.836 | 4.599 | 5.726 | 53.1 | 1.463 | 0.573 | 7.73 |
+| ff, 1.32 V, -40 C, bcs | 105.8 | 1.089 | 4.486 | 5.505 | 58.4 | 1.434 | 0.629 | 5.56 |
+| ff, 1.32 V, 85 C, wcs | 104.3 | 1.127 | 4.237 | 5.407 | 67.0 | 1.580 | 0.609 | 7.04 |
+| ff, 1.08 V, 85 C, wcs | 106.8 | 0.893 | 4.251 | 5.433 | 69.8 | 1.588 | 0.561 | 6.88 |
+| ss, 1.08 V, 85 C, wcs | 107.0 | 0.861 | 4.319 | 5.610 | 63.1 | 1.608 | 0.543 | 10.36 |
+| ss, 1.08 V, -40 C, bcs | 113.0 | 0.840 | 4.599 | 5.726 | 53.1 | 1.464 | 0.573 | 7.73 |
 
 Off stress is the worst legal state (band 0, tail code 7). The smallest coverage margin is
 151 MHz at the low end at ss, 1.08 V, -40 C, bcs. The tightest row is the trimmed swing at
@@ -141,15 +141,15 @@ ss, 1.08 V, 85 C: 0.543 V against 0.54 V, with codes picked at 27 C and 1.2 V.
 ### Mismatch
 
 `signoff run` draws the tune bench's six mismatch samples at typical, where the least overlap
-of the six was 62.3% (62.3 to 62.8%). `make mismatch` draws six at slow_cold and at fast_hot
+of the six was 62.1% (62.1 to 62.8%). `make mismatch` draws six at slow_cold and at fast_hot
 with `signoff sim` (outside CI). Its last run, on the extracted cells:
 
 | corner | least overlap, % of step | lowest, GHz | highest, GHz | Kvco ratio |
 |---|---|---|---|---|
-| slow_cold, nominal | 47.3 | 4.364 | 5.659 | 1.634 |
+| slow_cold, nominal | 47.3 | 4.364 | 5.660 | 1.635 |
 | slow_cold, 6 samples | 47.0 to 47.7 | 4.360 to 4.366 | 5.648 to 5.672 | 1.629 to 1.640 |
 | fast_hot, nominal | 71.3 | 4.448 | 5.466 | 1.406 |
-| fast_hot, 6 samples | 71.4 to 71.8 | 4.444 to 4.453 | 5.458 to 5.476 | 1.403 to 1.408 |
+| fast_hot, 6 samples | 71.2 to 71.8 | 4.445 to 4.453 | 5.458 to 5.476 | 1.402 to 1.409 |
 
 All six samples at slow_cold solved their operating points and read all 32 transients. The
 sample that once stopped in its operating point there (design notes, Operating point failed in
@@ -217,27 +217,27 @@ and extracts the cells, and runs `signoff run` on every configuration in signoff
 ## CI time
 
 CI aims at 30 minutes on 8 cores. The last whole CI run, `.ci/run` on a clean clone, took
-20 minutes (1208 s) on 8 cores. Of that, `signoff run signoff/masvarel.toml` took 1134 s for
-its rows and 44 s for its fault, with the same figures as the table above. One extracted
-transient takes 18 s of CPU for 15 ns at typical and 25 s for 22 ns at slow_cold (tune bench,
-32 transients in 588 and 794 s). Each ngspice run uses one core, and signoff runs up to eight
+21 minutes (1262 s) on 8 cores. Of that, `signoff run signoff/masvarel.toml` took 1185 s for
+its rows and 47 s for its fault, with the same figures as the table above. One extracted
+transient takes 19 s of CPU for 15 ns at typical and 25 s for 22 ns at slow_cold (tune bench,
+32 transients in 615 and 808 s). Each ngspice run uses one core, and signoff runs up to eight
 at once. The budget below comes from that run's folders:
 
 | Job | Runs | CPU a run | CPU in all |
 |---|---|---|---|
 | make test, make layout extracted | 1 | 4 s and 7 s | 11 s |
-| osc | 3 corners | 44 to 49 s | 2.3 min |
-| tune | 3 corners and 6 mismatch samples at typical | 9 to 10 min (13 at slow_cold) | 92 min |
-| trim | 3 corners, 10 or 11 transients each | 3.6 to 4.7 min | 12.6 min |
+| osc | 3 corners | 50 to 56 s | 2.6 min |
+| tune | 3 corners and 6 mismatch samples at typical | 9.5 to 11 min (13.5 at slow_cold) | 96 min |
+| trim | 3 corners, 10 or 11 transients each | 3.4 to 4.6 min | 12.2 min |
 | startup | slow_cold | 2.1 min | 2.1 min |
 | bufloop | 3 corners, AC | under 1 s | under 1 min |
-| fault inductor_digits | osc at typical | 44 s | 0.7 min |
+| fault inductor_digits | osc at typical | 47 s | 0.8 min |
 | vco_core, vco_coarse, vco_series | DRC, LVS, extraction and one AC bench each | 9 to 11 s | 0.5 min |
 | room for the model bench | 32 transients a corner, 3 corners | about 10 to 13 min | about 35 min |
 
-Today's jobs hold about 110 minutes of CPU, 14 minutes on eight cores if they packed
+Today's jobs hold about 114 minutes of CPU, 14 minutes on eight cores if they packed
 perfectly. The nine tune runs are the long jobs, so the ninth waits for a free core and the
-rows take 19 minutes. With the three model runs to come there are twelve jobs of 10 to 13
+rows take 20 minutes. With the three model runs to come there are twelve jobs of 10 to 13
 minutes for eight cores, two waves of them, about 25 minutes before the short jobs. The levers
 left are the transients' length, now set by the read window's settling (15 ns, 22 ns at
 1.08 V), and the model reading its tank from AC runs wherever it does not need a transient.
