@@ -242,3 +242,12 @@ No row runs bench/tank_ac.sp, so it kept the 1 nH inductor written into it, the 
 old ports and the inner names of the unit subcircuits after those changed, and it no longer ran.
 It now takes ip/inductor.sp and the arrays' own nets (SA0, SP0) and runs on the schematic with
 `signoff sim signoff/masvarel.toml tank_ac --schematic`.
+
+### Rows missed on the schematic alone
+`make schematic` runs the binding benches on the drawn cells' schematics, which hold none of
+the layout's wiring capacitance. There the Kvco ratio at slow_cold is 1.859, over the
+specification's 1.8, because band 0's Kvco is set with the extracted X-node wiring in place,
+and the trim at slow_cold stopped on one tester reading (band 11, CTRL 1.0 V, 27 C, 1.2 V on
+the slow process) whose last two 10-period windows were 1.017 MHz apart against 1 MHz. The
+rows judge the extraction, where both are met, so neither was mended, and the cause of the
+unsettled reading was not looked into.
