@@ -217,11 +217,12 @@ and extracts the cells, and runs `signoff run` on every configuration in signoff
 ## CI time
 
 CI aims at 30 minutes on 8 cores. The last whole CI run, `.ci/run` on a clean clone, took
-21 minutes (1262 s) on 8 cores. Of that, `signoff run signoff/masvarel.toml` took 1185 s for
-its rows and 47 s for its fault, with the same figures as the table above. One extracted
+18 minutes (1080 s) on 8 cores. Of that, `signoff run signoff/masvarel.toml` took 1013 s for
+its rows and 40 s for its fault, with the same figures as the table above. The run before it
+took 1262 s with the same figures, and the budget below comes from its run folders. One extracted
 transient takes 19 s of CPU for 15 ns at typical and 25 s for 22 ns at slow_cold (tune bench,
 32 transients in 615 and 808 s). Each ngspice run uses one core, and signoff runs up to eight
-at once. The budget below comes from that run's folders:
+at once. The budget:
 
 | Job | Runs | CPU a run | CPU in all |
 |---|---|---|---|
