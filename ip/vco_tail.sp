@@ -1,15 +1,15 @@
 * Tail mirror with trim and enable
 .subckt vco_tail TAIL IREF EN T0 T1 T2 VDD VSS
 * reference diode at 100 uA
-XMD IREF IREF VSS VSS sg13_lv_nmos w=4.8u l=0.3u ng=1 as=1.63p ad=1.63p ps=10.3u pd=10.3u  $ 0.69 of a leg: 146 uA a unit, tail code 3 near 0.6 V at typical
+XMD IREF IREF VSS VSS sg13_lv_nmos w=10u l=0.6u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u  $ 0.71 of a leg: about 146 uA a unit, tail code 4 near 0.6 V at typical
 
-* bias line filter: tau = C / gm_diode near 1 ns with the legs' gates included
+* boost line filter: tau = C / gm_diode near 1.2 ns with the boost legs' gates included
 XCB IREF VSS cap_cmim w=24u l=24u
 
 * enable and trim decode: leg k is on when EN and Tk are both high
-XMI1 ENB EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the 48 um gate switches within 0.2 ns
+XMI1 ENB EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMI2 ENB EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMI3 EN8 ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI3 EN8 ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the 144 um drain switch within 0.5 ns
 XMI4 EN8 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMA01 NK0 EN MK0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA02 MK0 T0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -21,48 +21,58 @@ XMA11 NK1 EN MK1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMA12 MK1 T1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA13 NK1 EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA14 NK1 T1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMA15 EK1 NK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMA16 EK1 NK1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA15 EK1 NK1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA16 EK1 NK1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA21 NK2 EN MK2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA22 MK2 T2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA23 NK2 EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA24 NK2 T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMA25 EK2 NK2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMA26 EK2 NK2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA25 EK2 NK2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA26 EK2 NK2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* gate switches: a transmission gate to the bias line and a pull-down, so no switch carries tail current
-* The bias sits mid-rail, so at 1.08 V and -40 C both halves of each gate are near threshold and are made wide:
-* with 6u/12u on G8 the legs' gates, kicked through C_gd when the tank starts, relaxed with tau near 5 ns at
-* slow_cold (osc bench, 41 ns probe); four times wider brings tau near 1.2 ns, inside R1's 1.5 ns.
-XMSG81 G8 EN8 IREF VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=25.4u pd=13.4u
-XMSG82 G8 ENB IREF VDD sg13_lv_pmos w=48u l=0.13u ng=8 as=10.2p ad=8.16p ps=40.1u pd=26.7u
-XMSG83 G8 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSG41 G4 EK2 IREF VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.8u
-XMSG42 G4 NK2 IREF VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=25.4u pd=13.4u
-XMSG43 G4 NK2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSG21 G2 EK1 IREF VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.8u
-XMSG22 G2 NK1 IREF VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=25.4u pd=13.4u
-XMSG23 G2 NK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSG11 G1 EK0 IREF VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.8u
-XMSG12 G1 NK0 IREF VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=25.4u pd=13.4u
-XMSG13 G1 NK0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* quiet bias line
+* The legs' gates stay on BL, which sits behind a low-pass of XMRF and 10 pF, so the
+* diode's flicker is filtered before the mirror multiplies it (the diode alone was 95% of the
+* tail's 1 MHz noise). The bypass ties BL to IREF in standby, so BL is settled at EN; the legs'
+* gate leakage through XMRF then moves it by a few mV over about a millisecond (tail_settle).
+XMRF BL VSS IREF VDD sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak inversion: high resistance, spread over the corners
+XCQ BL VSS cap_cmim w=80u l=80u  $ 9.6 pF
+XMRB1 BL ENB IREF VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small, so opening it at EN moves BL little
+XMRB2 BL EN8 IREF VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* legs of 8, 4, 2 and 1 units, each unit its own instance for mismatch; L = 0.3 um keeps V_DS(sat) near 0.15 V
-XML1 TAIL G8 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML2 TAIL G8 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML3 TAIL G8 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML4 TAIL G8 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML5 TAIL G8 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML6 TAIL G8 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML7 TAIL G8 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML8 TAIL G8 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML9 TAIL G4 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML10 TAIL G4 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML11 TAIL G4 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML12 TAIL G4 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML13 TAIL G2 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML14 TAIL G2 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XML15 TAIL G1 VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+* kick compensation
+* When a group's drains rise from VSS at EN, its legs' channel charge kicks BL up by about 10% of
+* the tail current, which XMRF would take milliseconds to drain. Each group's decode output falls
+* at that moment, and a MIM sized with the group's gate area takes the charge back.
+XCC8 BL ENB cap_cmim w=5.9u l=5.9u
+XCC4 BL NK2 cap_cmim w=4.2u l=4.2u
+XCC2 BL NK1 cap_cmim w=3u l=3u
+XCC1 BL NK0 cap_cmim w=2.1u l=2.1u
+
+* drain switches: enable and trim connect leg groups to TAIL while the gates stay biased
+* Each drops about 13 mV at its group current at slow_cold, where the legs have least headroom.
+XMS8 TAIL EN8 D8 VSS sg13_lv_nmos w=144u l=0.13u ng=24 as=26.52p ad=24.48p ps=20.84u pd=8.16u
+XMS4 TAIL EK2 D4 VSS sg13_lv_nmos w=72u l=0.13u ng=12 as=14.28p ad=12.24p ps=16.76u pd=4.08u
+XMS2 TAIL EK1 D2 VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=14.72u pd=2.04u
+XMS1 TAIL EK0 D1 VSS sg13_lv_nmos w=18u l=0.13u ng=3 as=4.08p ad=4.08p ps=13.36u pd=7.36u
+
+* legs of 8, 4, 2 and 1 units, each unit its own instance for mismatch
+* 14/0.6 um: four times the gate area of 7/0.3 um for less than half the 1 MHz noise, same V_DS(sat).
+XML1 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML2 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML3 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML4 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML5 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML6 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML7 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML8 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML9 D4 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML10 D4 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML11 D4 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML12 D4 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML13 D2 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML14 D2 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML15 D1 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
 
 * boost the start
 * Band 15 at tail code 0 grew too slowly for 20 ns at ss, 1.08 V, 85 C on the extracted tank. Twelve more
@@ -80,18 +90,18 @@ XMB6 BSTB BST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMSGB1 GB BST IREF VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.8u
 XMSGB2 GB BSTB IREF VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=25.4u pd=13.4u
 XMSGB3 GB BSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLB1 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XMLB2 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XMLB3 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XMLB4 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XMLB5 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XMLB6 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XMLB7 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XMLB8 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XMLB9 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XMLB10 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XMLB11 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
-XMLB12 TAIL GB VSS VSS sg13_lv_nmos w=7u l=0.3u ng=1 as=2.38p ad=2.38p ps=14.7u pd=14.7u
+XMLB1 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMLB2 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMLB3 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMLB4 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMLB5 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMLB6 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMLB7 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMLB8 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMLB9 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMLB10 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMLB11 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMLB12 TAIL GB VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
 
 * hold the tank at its running common mode while EN is low
 * With the tail off the tank sat near VDD, and at EN its common mode fell 0.45 V through about 2 pF a side
