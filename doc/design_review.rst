@@ -24,11 +24,15 @@ test or run that now covers it. Every run named here is part of
        a 4 ns bias line, so the tail is still 1% off after 16 ns and the read window sees an
        unsettled tail.
      - high
-     - IREF is 100 uA and the bias MIM is 24 um square, tau near 1 ns. The leg gate switches
-       are wide, because at 1.08 V and -40 C a narrow transmission gate left the legs' gates
-       relaxing with tau near 5 ns after the tank started.
+     - IREF is 100 uA. The legs' gates no longer switch: they stay on a filtered bias line
+       that a bypass ties to the diode in standby, and the legs are switched at their drains,
+       so the tail conducts its full current as soon as EN closes the switches. MIMs from the
+       bias line to the falling decode outputs take back the charge that the legs' channels
+       put on it at EN. The start-up boost's own line keeps the 24 um MIM, tau near 1.2 ns.
      - Every transient (osc, tune) prints the tail current over its read window and its drift
        between the two halves (``itail_drift_pct``, ``itail_drift_pct_worst``).
+       bench/tail_settle.sp (no row) prints the bias line's settling in standby and the tail
+       current's drift from just after EN to 20 ms later.
    * - R2
      - tune, band 15, CTRL 1.0 V, typical: the tank's common mode drops 0.4 V at EN and pulls
        the varactor node X below VSS. A 20 kOhm hold leaves X at -0.17 V in the read window.
@@ -54,11 +58,14 @@ test or run that now covers it. Every run named here is part of
      - medium
      - The model takes F from .noise of every device at the bias point, adds the tail's 2 f0
        term, and adds the CTRL, X and tail FM terms, the tail's gain from transistor runs at
-       two tail codes. The tail's FM term turned out to dominate (about -96 dBc/Hz) and
-       phase_noise is missed; three attempts at the tail's noise are in the design notes.
+       two tail codes. The tail's FM term turned out to dominate (about -96 dBc/Hz, the
+       reference diode's flicker mirrored into the legs). After three attempts, the legs'
+       gates were moved onto a bias line filtered well below 1 MHz (design notes, Phase noise:
+       leg gates that never move).
      - The model bench at every corner prints each term (pn_thermal_dbc, pn_ctrl_dbc,
-       pn_x_dbc, pn_tail_dbc) and the noise factor's parts beside pn_dbc; phase_noise stands
-       in signoff/pending.
+       pn_x_dbc, pn_tail_dbc) and the noise factor's parts beside pn_dbc (phase_noise); the
+       fault tests/faults/bias_cap_digit.patch shrinks the filter's MIM and must fail
+       phase_noise.
    * - R5
      - every band: comparing the model with transistors at 0.6 V puts the reference about
        0.7% above the band centre.

@@ -316,9 +316,40 @@ bench was not rerun on any of them, and none is in the circuit.
    not yet recovered when the boost ends (tau near 2 ns) is shared onto the quiet line, where
    it stays for milliseconds as a tail current error of a few percent.
 
-phase_noise stays pending with the model's -96.1 dBc/Hz at typical. The next step is the
-pushing itself, which multiplies every tail term, and then a tail whose leg gates stay at
-their bias while the tail is off.
+These three left phase_noise pending at -96.1 dBc/Hz. The fourth attempt, below, is in the
+circuit.
+
+### Phase noise: leg gates that never move
+The third attempt failed on one thing: the leg gates were switched between VSS and the bias
+line, so every EN charged them from the line, and a filter slow enough for 1 MHz could not
+refill it. The present tail leaves every leg gate on one filtered line, BL, for good, and
+switches the legs at their drains instead (NMOS switches between TAIL and each group's
+drains, 144, 72, 36 and 18 um). BL is fed from the diode through a 0.15/4 um PMOS in weak
+inversion and held by a 9.6 pF MIM, and a small transmission gate ties it to the diode in
+standby, so that it is settled when EN rises. With nothing charging the gates at EN, the legs
+could grow: 14/0.6 um in place of 7/0.3 um, with the diode at 10/0.6 um, which cuts each leg's
+own 1 MHz noise from 12.3 to 8.0 pA/rtHz at the same V_DS(sat).
+
+tail_noise at tail code 7 (the tail alone, TAIL held at 0.25 V) reads 33.9, 33.3 and 35.4
+pA/rtHz at typical, slow_cold and fast_hot, against 221, 244 and 209 on the previous tail
+(-16.3, -17.3 and -15.4 dB). The largest parts are now the legs' own flicker and the PMOS
+filter's own noise. The model bench, run on a working copy of an earlier step of this tail
+(the same structure with a 0.15/20 um filter device, no standby bypass and no kick
+compensation), read phase noise of -109.6, -108.5 and -109.2 dBc/Hz at typical, slow_cold and
+fast_hot, with the tail's FM term at -113.0 dBc/Hz at typical, under the tank's own -112.4.
+The frequency pushing was unchanged (-101 MHz/mA at typical).
+
+Two effects came with it. First, as a group's drains rise from VSS at EN, its legs' channel
+charge moves onto BL, and bench/tail_settle.sp (IREF on at 10 us with EN low, EN high at
+200 us, tail code 7) read the tail current 9.5 to 10.4% high just after EN, draining away
+over milliseconds through the filter. A MIM from BL to each group's falling decode output,
+sized with the group's gate area, takes the charge back: the drift from just after EN to 20 ms
+later is -0.1, +1.8 and -2.0% at typical, slow_cold and fast_hot. Second, the drain switches
+sit in series with the tail current, which the plan had avoided: each drops about 13 mV at its
+group current at slow_cold. In the working-copy runs the trimmed swing at slow_cold read
+0.584 V (0.605 V before) and start-up at slow_cold fell from 8.69 ns to 6.87 ns, because the legs conduct as
+soon as their switches close. In standby BL follows the diode within 0.2 us at typical and 2.2
+us at slow_cold after IREF first flows (tail_settle).
 
 ### The osc bench through the control logic
 With vco_ctrl in the osc bench (d_cosim running Icarus), a second transient in the same
