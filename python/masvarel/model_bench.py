@@ -194,6 +194,7 @@ def _replace(text, old, new, source):
 class Bench:
     def __init__(self, folder):
         self.folder = folder
+        self.running = []
         self.vdd = float(_environment("SIGNOFF_VDD"))
         self.temperature = model.kelvin(_environment("SIGNOFF_TEMP"))
         self.netlist_path = _environment("SIGNOFF_NETLIST")
@@ -245,24 +246,42 @@ class Bench:
         return self.folder if count == 1 else self.folder / name
 
     def run_together(self, runs):
-        # each deck in its own folder, all at once, one ngspice thread each
+        return self.finish(self.start(runs))
+
+    def start(self, runs, shared=True):
+        # each deck in its own folder, all at once, one ngspice thread each; a group that runs
+        # beside another keeps its own folders (shared=False)
         started = []
         for name, title, kind, control in runs:
-            folder = self.folder_of(name, len(runs))
+            folder = self.folder_of(name, len(runs)) if shared else self.folder / name
             folder.mkdir(exist_ok=True)
             if folder != self.folder:
                 (folder / ".spiceinit").write_text((self.folder / ".spiceinit").read_text())
             deck = f"{title}\n{self.circuit(kind)}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n{control}\n.endc\n.end\n"
             (folder / f"{name}.sp").write_text(deck)
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
-                                       stderr=subprocess.STDOUT, text=True)
+            # straight to a file: a run's output passes a pipe's buffer, and a pipe read only
+            # after the run before it would hold each run until then
+            with open(folder / f"{name}.log", "w") as log:
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT)
             started.append((name, folder, process))
+            self.running.append(process)
+        return started
 
+    def stop(self):
+        # a failure elsewhere leaves no ngspice run behind
+        for process in self.running:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+    def finish(self, started):
         # wait for every run, then check each
         outputs = []
         for name, folder, process in started:
-            output = process.communicate()[0]
-            (folder / f"{name}.log").write_text(output)
+            process.wait()
+            self.running.remove(process)
+            output = (folder / f"{name}.log").read_text()
             outputs.append((name, process.returncode, output))
         for name, code, output in outputs:
             if code != 0:
@@ -362,11 +381,12 @@ class Bench:
             }
         return results
 
-    # transients, as the tune bench runs them, split over a few workers
-    def transients(self, readings):
+    # transients, as the tune bench runs them, split over a few workers; started here and read
+    # by read_transients, so that other runs can go on beside them
+    def start_transients(self, readings, workers, prefix):
         stop = STOP_LOW_SUPPLY if self.vdd < 1.1 else STOP
         currents = " ".join(self._ids(device) for device in self.nmos)
-        shares = [readings[worker::TRANSIENT_WORKERS] for worker in range(TRANSIENT_WORKERS)]
+        shares = [readings[worker::workers] for worker in range(workers)]
         runs = []
         for worker, share in enumerate(shares, start=1):
             lines = ["option method=gear"]
@@ -378,12 +398,16 @@ class Bench:
                           "let xp = v(xdut.xseries.xp)", "let xn = v(xdut.xseries.xn)",
                           f"wrdata tran_{label}.txt v(lp) v(ln) itail xp xn",
                           f'echo "record {label} done 1"', "destroy all"]
-            runs.append((f"tran{worker}", "Masvarel model: transients at both ends of the control range", "tran", "\n".join(lines)))
-        print(f"{len(readings)} transients to {stop}s on {TRANSIENT_WORKERS} workers", file=sys.stderr)
-        outputs = self.run_together(runs)
+            runs.append((f"{prefix}{worker}", "Masvarel model: transients at both ends of the control range", "tran", "\n".join(lines)))
+        print(f"{len(readings)} transients to {stop}s on {workers} workers", file=sys.stderr)
+        return readings, shares, self.start(runs, shared=False)
+
+    def read_transients(self, handle):
+        readings, shares, started = handle
+        outputs = self.finish(started)
         for share, output in zip(shares, outputs):
             read_records(output, [reading[0] for reading in share], ["done"])
-        where = {reading[0]: self.folder_of(f"tran{worker}", len(runs)) for worker, share in enumerate(shares, start=1) for reading in share}
+        where = {reading[0]: folder for share, (_, folder, _) in zip(shares, started) for reading in share}
 
         # frequency and tail current over each read window
         results = {}
@@ -519,10 +543,20 @@ def noisy(totals, device, what):
 
 
 def main():
-    folder = Path(_environment("SIGNOFF_DIR"))
-    bench = Bench(folder)
+    bench = Bench(Path(_environment("SIGNOFF_DIR")))
+    try:
+        return measure(bench)
+    finally:
+        bench.stop()
+
+
+def measure(bench):
     temperature = bench.temperature
     print("Phase noise is an estimate from .noise at the bias point, because ngspice has no periodic noise analysis.")
+
+    # The band transients need nothing from the small-signal runs, so they run beside them.
+    readings = [(_label(b, c), b, TAIL_CODE, c) for b in range(16) for c in ENDS]
+    band_runs = bench.start_transients(readings, TRANSIENT_WORKERS, "tran")
 
     # tuning law from the AC runs alone
     print("AC runs of the tank in 16 bands at both control ends", file=sys.stderr)
@@ -570,12 +604,13 @@ def main():
     print(f"noise at {len(points)} bias points, tail code {tail}", file=sys.stderr)
     noise = bench.noise(points)
 
-    # transients: every band at both ends, then the tail gain at the trimmed band
+    # the tail gain at the trimmed band, beside the band transients still running
     low_code = max(tail - 1, 0)
     codes = (low_code, min(low_code + 2, 7))
-    readings = [(_label(b, c), b, TAIL_CODE, c) for b in range(16) for c in ENDS]
-    readings += [(f"gain_t{code}", band, code, CTRL_MID) for code in codes]
-    transients = bench.transients(readings)
+    gains = [(f"gain_t{code}", band, code, CTRL_MID) for code in codes]
+    gain_runs = bench.start_transients(gains, len(gains), "gain")
+    transients = bench.read_transients(band_runs)
+    transients.update(bench.read_transients(gain_runs))
     for b in range(16):
         for c in ENDS:
             _say(f"tran_{_label(b, c)}_ghz", transients[_label(b, c)][0] / 1e9)

@@ -337,15 +337,21 @@ filter's own noise. The model bench, run on a working copy of an earlier step of
 (the same structure with a 0.15/20 um filter device, no standby bypass and no kick
 compensation), read phase noise of -109.6, -108.5 and -109.2 dBc/Hz at typical, slow_cold and
 fast_hot, with the tail's FM term at -113.0 dBc/Hz at typical, under the tank's own -112.4.
-The frequency pushing was unchanged (-101 MHz/mA at typical).
+The frequency pushing was unchanged (-101 MHz/mA at typical). The clean-clone CI run of
+commit 418bd3e, with the present tail, read -109.5, -108.5 and -109.2 dBc/Hz (tail's FM term
+-112.7, -116.2 and -112.3, pushing -99 MHz/mA at typical), and phase_noise left the pending
+list.
 
 Two effects came with it. First, as a group's drains rise from VSS at EN, its legs' channel
 charge moves onto BL, and bench/tail_settle.sp (IREF on at 10 us with EN low, EN high at
 200 us, tail code 7) read the tail current 9.5 to 10.4% high just after EN, draining away
 over milliseconds through the filter. A MIM from BL to each group's falling decode output,
 sized with the group's gate area, takes the charge back: the drift from just after EN to 20 ms
-later is -0.1, +1.8 and -2.0% at typical, slow_cold and fast_hot. Second, the drain switches
-sit in series with the tail current, which the plan had avoided: each drops about 13 mV at its
+later is +0.2, +1.6 and -2.0% at typical, slow_cold and fast_hot. Second, the drain switches
+sit in series with the tail current, which the plan's tail (gate switching, no switch in
+series, a bias line with tau of at most 1.5 ns) had avoided; the plan's fast line is exactly
+what let the reference diode's 1 MHz noise through, and with the gates never switched a fast
+line is not needed for start-up. Each switch drops about 13 mV at its
 group current at slow_cold. In the working-copy runs the trimmed swing at slow_cold read
 0.584 V (0.605 V before) and start-up at slow_cold fell from 8.69 ns to 6.87 ns, because the legs conduct as
 soon as their switches close. In standby BL follows the diode within 0.2 us at typical and 2.2
@@ -363,18 +369,38 @@ frequency, swing, power and drive are read over the last 20 periods after it. Ba
 logic's reference domain leaves reset at the second reference edge, so EN rises 30 ns into
 the run and the transient is 72 ns where it was 37 ns.
 
-### A model fault that every corner reads
+### The model fault
 The model fault must make a met model row fail, and the drawn cells are simulated from their
 extraction, so a patch to ip/ reaches only the tail, the buffers, the inductor and the top
-level. Four slips were run through the model bench on patched copies. The start-up boost's
-timing MIM at ten and at a hundred times its area left the boost on in the read window, and
-readings failed as unsettled at typical. The reference diode at 0.48 um for 4.8 um raised
-the tail current, and the model followed the transistors (model_agreement 1.165% at
-typical). One always-on tail leg at 70 um for 7 um moved the transistors' band centres
-further than the model's: model_agreement read 1.534% at typical and 3.555% at slow_cold in
-the CI run that held it as a [[fault]] entry, but one reading at fast_hot was unsettled by
-1.1 MHz, and signoff counts a row with a run that gives no value as an error of the fault
-run, not as a catch. The patch stays in tests/faults as a listed miss with no entry, and the
-fault stands in signoff/pending. The same leg at 35 um, run afterwards on a patched copy,
-read model_agreement 2.804% at slow_cold and 0.752% at fast_hot, both corners settled; its
-typical run and a whole CI run with it as an entry were not made.
+level. Four slips were run through the model bench on patched copies of the previous tail,
+with its gate-switched legs. The start-up boost's timing MIM at ten and at a hundred times
+its area left the boost on in the read window, and readings failed as unsettled at typical.
+The reference diode at 0.48 um for 4.8 um raised the tail current, and the model followed the
+transistors (model_agreement 1.165% at typical). One always-on tail leg at 70 um for 7 um
+moved the transistors' band centres further than the model's: model_agreement read 1.534% at
+typical and 3.555% at slow_cold in the CI run that held it as a [[fault]] entry, but one
+reading at fast_hot was unsettled by 1.1 MHz, and signoff counts a row with a run that gives
+no value as an error of the fault run, not as a catch. The same leg at 35 um read 2.804% at
+slow_cold and 0.752% at fast_hot. tests/faults/tail_leg_width.patch is now remade for the
+present tail (one leg 140 um for 14 um) and kept as a listed miss with no entry; it has not
+been run on this tail.
+
+With phase_noise met, the fault that stands is tests/faults/bias_cap_digit.patch: the quiet
+bias line's MIM typed 8 um square for 80 um. tail_noise at tail code 7 read 118, 96 and 149
+pA/rtHz with it at typical, slow_cold and fast_hot (34, 33 and 35 without). In the clean-clone
+CI run of commit 418bd3e the fault's copy read phase_noise -101.4, -107.7 and -100.2 dBc/Hz,
+so it is caught at typical and fast_hot; at slow_cold the tail's FM term stays at -112.2
+dBc/Hz. Every model row comes from the one model bench, so no model figure is cheaper to aim
+at: the fault's run took 1643 s of that CI run's wall time, the model bench at three corners.
+
+### Model bench's workers held by their pipes
+The model bench started its four transient runs with their output on pipes and read them one
+after another, so a run whose output passed a pipe's buffer (its log is 145 kB at slow_cold)
+waited until every run before it had been read. In the clean-clone CI run of commit 418bd3e
+the four runs at typical ended at 15:22, 15:24, 15:26 and 15:27 with eight or nine equal
+transients each. Each run now writes straight to its own log file. The 32 band transients also
+start with the bench, beside the AC and .noise runs, from which they need nothing, and the two
+tail-gain transients start once the model's trim has picked the tail code. A run at typical
+(`signoff sim signoff/masvarel.toml model --corner typical`, beside the crossings and mismatch
+runs, a load of about 18 on 8 cores) printed the same figures to the last digit and took 17
+minutes; the band transients ended within 21 s of each other.
