@@ -159,8 +159,9 @@ which must print `f_bNN_c0p2_ghz` and `f_bNN_c1p0_ghz` for bands 00 to 15. A mis
 a garbled line or a value that is not a positive number stops the generator, and the old
 table stays. `make band-table` reads the model bench's logs from the last whole run
 (build/signoff/masvarel/spec/model/CORNER/command.log). The committed table holds the model's
-frequencies from the model bench's runs in the CI run of the commit that added the model
-fault, its three logs copied to build/model_logs before the generator read them. To take
+frequencies from the model bench's runs in the clean-clone CI run of commit 418bd3e, the
+first with the tail's legs switched at their drains, its three logs copied to build/model_logs
+before the generator read them. To take
 other logs, give them on the command line:
 
 ```
