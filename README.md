@@ -35,8 +35,12 @@ arrays (band 0 is the highest frequency), the tail code T[2:0] sets the current 
 - vco_core: NMOS pair 80/0.3 um and PMOS pair 216/0.2 um. The PMOS n-well sits on NWB, which a
   subthreshold PMOS diode holds 0.21 V (fast_hot) to 0.46 V (-40 C) below VDD, so the pair
   keeps headroom where the thresholds are highest.
-- vco_tail: a mirror of 100 uA, eight always-on units and binary legs of 4, 2 and 1 units.
-  Twelve boost units run for the first 6 to 11 ns after EN, timed by a MOS-charged MIM and a
+- vco_tail: a mirror of 100 uA, eight always-on units and binary groups of 4, 2 and 1 units,
+  each unit a 14/0.6 um leg. The legs' gates never switch: they sit on a bias line filtered by
+  a 0.15/4 um PMOS in weak inversion and a 9.6 pF MIM, so the reference diode's 1 MHz noise is
+  filtered before the mirror multiplies it, and a transmission gate ties the line to the diode
+  in standby. EN and T[2:0] switch the groups at their drains, one NMOS between TAIL and each
+  group. Twelve boost units run for the first 6 to 11 ns after EN, timed by a MOS-charged MIM and a
   NOR. A small NMOS from TAIL to VSS, on while EN is low, keeps the tank at its running common
   mode in standby, so that EN does not kick it.
 - vco_coarse and vco_series: the off units' switch nodes are pulled to VOFF, a rail one PMOS
@@ -61,7 +65,7 @@ vco_core, vco_coarse and vco_series are drawn (layout/), and every row below tha
 simulates their extraction ("extracted" in the table): Magic's netlist with its wiring capacitance, with each device's fingers
 merged into one device (layout/merge_fingers.py). vco_tail, vco_buf and the inductor are not
 drawn and are simulated from their SPICE netlists. The table is the last whole run,
-`signoff run signoff/masvarel.toml`, which writes the same figures to
+`signoff run signoff/masvarel.toml` in the clean-clone CI run of commit 418bd3e, which writes the same figures to
 build/signoff/masvarel/spec/values.csv and judges them against the specification's limits.
 That file's netlist column reads "schematic" for these rows, while the run's cells.spice holds
 the three extracted cells and its notes name vco_tail and vco_buf as the cells without a
@@ -70,48 +74,49 @@ layout. A single bench at one corner runs with
 
 | Row | Figure | typical | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| function_typical | band 8 frequency, GHz | 4.902 | | | 4.75 to 5.05 at typical | osc | extracted |
-| function | output span at the divider, % of VDD | 108.5 | 111.2 | 104.6 | at least 90 | osc | extracted |
-| coverage_low | lowest frequency, GHz | 4.411 | 4.364 | 4.448 | at most 4.75 | tune | extracted |
-| coverage_high | highest frequency, GHz | 5.564 | 5.660 | 5.466 | at least 5.05 | tune | extracted |
-| band_overlap | least overlap, % of step | 62.4 | 47.3 | 71.3 | at least 30 | tune | extracted |
-| band_overlap_mismatch | least overlap of 6 samples, % of step | 62.1 | | | at least 30 | tune | extracted |
-| kvco_ratio | largest over smallest Kvco | 1.528 | 1.635 | 1.406 | at most 1.8 | tune | extracted |
-| swing_trimmed | differential peak swing, V | 0.587 | 0.605 | 0.581 | 0.54 to 0.66 | trim | extracted |
-| power | supply power with trimmed codes, mW | 3.86 | | | at most 8 at typical | trim | extracted |
-| startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 8.69 | | at most 20 at slow_cold | startup | extracted |
+| function_typical | band 8 frequency, GHz | 4.899 | | | 4.75 to 5.05 at typical | osc | extracted |
+| function | output span at the divider, % of VDD | 108.5 | 111.4 | 104.7 | at least 90 | osc | extracted |
+| coverage_low | lowest frequency, GHz | 4.408 | 4.360 | 4.445 | at most 4.75 | tune | extracted |
+| coverage_high | highest frequency, GHz | 5.563 | 5.658 | 5.465 | at least 5.05 | tune | extracted |
+| band_overlap | least overlap, % of step | 61.7 | 46.6 | 70.9 | at least 30 | tune | extracted |
+| band_overlap_mismatch | least overlap of 6 samples, % of step | 61.3 | | | at least 30 | tune | extracted |
+| kvco_ratio | largest over smallest Kvco | 1.531 | 1.643 | 1.411 | at most 1.8 | tune | extracted |
+| swing_trimmed | differential peak swing, V | 0.590 | 0.606 | 0.586 | 0.54 to 0.66 | trim | extracted |
+| power | supply power with trimmed codes, mW | 3.85 | | | at most 8 at typical | trim | extracted |
+| startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 7.17 | | at most 20 at slow_cold | startup | extracted |
 | buffer_stability | phase margin of the bias loop, deg | 69.8 | 60.5 | 78.0 | at least 45 | bufloop | schematic: vco_buf alone, not drawn |
-| phase_noise | at 1 MHz from 4.9 GHz, dBc/Hz | -96.1 | -100.2 | -96.4 | at most -106 (missed, pending) | model | model, extracted loading and .noise |
-| phase_noise_stretch | the same, dBc/Hz | -96.1 | -100.2 | -96.4 | at most -110 (stretch) | model | model |
-| pn_spread | spread across bands, dB | 0.025 | 0.100 | 0.022 | at most 6 | model | model |
-| model_agreement | largest band-centre error, % | 1.203 | 1.022 | 0.904 | at most 1.5 | model | model against extracted transistors |
+| phase_noise | at 1 MHz from 4.9 GHz, dBc/Hz | -109.5 | -108.5 | -109.2 | at most -106 | model | model, extracted loading and .noise |
+| phase_noise_stretch | the same, dBc/Hz | -109.5 | -108.5 | -109.2 | at most -110 (stretch, missed) | model | model |
+| pn_spread | spread across bands, dB | 0.668 | 0.952 | 0.559 | at most 6 | model | model |
+| model_agreement | largest band-centre error, % | 0.972 | 0.817 | 1.045 | at most 1.5 | model | model against extracted transistors |
 | logic_bench | failed checks | 0 | | | 0 | ctrl | RTL in Icarus |
 | logic_reset | outputs unknown after reset | 0 | | | 0 | ctrl | RTL in Icarus |
 | logic_setup | worst setup slack, slow and fast, 5% derate, ns | 1.922 | | | at least 0 | flow | routed logic |
 | logic_hold | worst hold slack, slow and fast, 5% derate, ns | 0.105 | | | at least 0 | flow | routed logic |
 | logic_route | routing and antenna violations | 0 | | | 0 | flow | routed logic |
 
-Every binding row on the transistors is met on the extraction at the three corners, and so
-are the model's pn_spread and model_agreement and the control logic's rows. phase_noise is
-missed (Verdict, below). Both ends keep at least
-302 MHz of coverage (coverage_low at fast_hot), and start-up in band 15 takes 8.7 ns at
+Every binding row is met at the three corners: the transistors' rows on the extraction, the
+model's phase_noise, pn_spread and model_agreement, and the control logic's rows. The stretch
+row for phase noise, which gates nothing, is missed by 0.5 to 1.5 dB. Both ends keep at least
+305 MHz of coverage (coverage_low at fast_hot), and start-up in band 15 takes 7.2 ns at
 slow_cold. The trim picked band 7 and tail code 3 at typical, band 7 and tail code 4 on the
 slow process and band 8 and tail code 3 on the fast one, each at 27 C and 1.2 V on its
 process. The swing and power above are those codes at the corner's own temperature and supply.
 The osc bench loads its codes and EN through the control logic (vco_ctrl in Icarus, d_cosim):
 band 0 and tail code 7 first, then band 8 and tail code 4 while the oscillator runs. Its
-other figures: power 4.02, 2.76 and 5.76 mW at band 8 and tail code 4; the off switches'
-largest gate-to-drain voltage is 0.98, 0.85 and 1.12 V in the worst legal state (band 0, tail
-code 7, from EN), and 0.97, 0.84 and 1.11 V after the change to band 8, against the kit's
-1.5 V. In the startup
-bench at slow_cold, band 0 starts in 4.8 ns, the first-period amplitude of band 15 is 0.61 mV,
-and after a change from band 0 to band 15 X settles in 11.1 ns.
+other figures: power 4.01, 2.75 and 5.75 mW at band 8 and tail code 4; the off switches'
+largest gate-to-drain voltage is 0.99, 0.85 and 1.12 V in the worst legal state (band 0, tail
+code 7, from EN), and 0.97, 0.83 and 1.11 V after the change to band 8, against the kit's
+1.5 V. In the startup bench at slow_cold, band 0 starts in 3.8 ns, the first-period amplitude
+of band 15 is 0.61 mV, and after a change from band 0 to band 15 X settles in 10.9 ns.
 
 ### Schematic against extraction
 
 `make schematic` runs osc, tune, startup and trim on the schematics (`signoff sim --schematic`,
 outside CI). A drawn cell's schematic holds no wire loads, since LVS refuses ideal elements,
-and the design is centred on the extraction, so the schematic runs high. Its last run read:
+and the design is centred on the extraction, so the schematic runs high. Its last run was
+made on the previous tail, whose legs were switched at their gates, and has not been repeated
+on the present tail; it read, beside the extraction of the same time:
 
 | Figure | corner | schematic | extracted | shift |
 |---|---|---|---|---|
@@ -204,23 +209,22 @@ Each is a patch that signoff applies to a copy, never a switch in the product:
   turned round, so that it keeps the neighbouring band farther from the target. Caught by
   logic_bench: 112 failures in the fault's copy (`signoff run signoff/masvarel.toml --only
   faults`, stopped before its clean rerun of every row had finished).
+- tests/faults/bias_cap_digit.patch (signoff/masvarel.toml): the tail's quiet bias-line MIM
+  typed 8 um square in place of 80 um. Caught by phase_noise: in the fault's copy it read
+  -101.4, -107.7 and -100.2 dBc/Hz at typical, slow_cold and fast_hot (CI run of commit
+  418bd3e), against -106.
 - tests/faults/tail_leg_width.patch, a listed miss with no [[fault]] entry: one always-on tail
-  leg typed as 70 um wide in place of 7 um. The transistors' band centres fall further than
-  the model's. In the last CI run, as a [[fault]] entry, model_agreement read 1.534% at
-  typical and 3.555% at slow_cold against 1.5%, but one fast_hot reading failed as unsettled
-  (1.1 MHz between its two windows), and signoff counts a row with a run that gives no value
-  as an error of the fault run, not as a catch. The fault stands in signoff/pending until a
-  slip is found that every corner reads.
+  leg typed as 140 um wide in place of 14 um. On the previous tail (70 um for 7 um) it read
+  model_agreement 1.534% at typical and 3.555% at slow_cold, but one fast_hot reading failed
+  as unsettled, which signoff counts as an error of the fault run, not a catch. It has not
+  been run on the present tail (design notes, The model fault).
 
 ### Verdict
 
-Nothing is signed off yet, and the verdict of signoff/masvarel.toml is SIGNOFF OPEN. The
-model's phase_noise row is missed at every corner (about -96 dBc/Hz at typical against
--106), and it stands in signoff/pending with its best figure and three recorded attempts
-(design notes, Phase noise: three attempts at the tail's noise). The stretch row for
-phase noise is printed and gates nothing. pn_spread and model_agreement are met at the three
-corners, and so are the control logic's rows (logic_bench, logic_reset, logic_setup,
-logic_hold, logic_route).
+The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit 418bd3e,
+reads SIGNOFF PASS: every row above is met at its corners, each of its three planted faults
+is caught, and signoff/pending is empty. The drawn cells' own configurations read SIGNOFF PASS
+in the same run. The stretch row for phase noise is printed and gates nothing.
 
 ## Running it
 
@@ -294,6 +298,7 @@ benches share no results.
 | flow | the control logic through the stock OpenROAD flow, timed at the slow and fast corners | setup_slack_ns, hold_slack_ns, violations | logic_setup, logic_hold, logic_route |
 | search | the whole band search by vco_ctrl with the transistor VCO at typical (`make search`, outside CI) | band, freq_ghz | none |
 | tail_noise | the tail alone: its output noise current at 1 MHz at tail codes 4 and 7 | noise_t4_pa, noise_t7_pa | none |
+| tail_settle | the tail alone at tail code 7: IREF on at 10 us, EN at 200 us, 20 ms | standby_settle_us, itail_ma, drift_pct, unsettled_pct | none |
 | varactor_cv, tank_ac, buf_tran | block benches used to size the arrays and the buffer, run on the schematic with `signoff sim ... --schematic` | C-V, tank Q per band, buffer drive | none |
 
 Every transient starts at EN's rising edge with 1 mV across the tank and no inductor current.
