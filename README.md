@@ -143,19 +143,20 @@ was not looked into.
 `make crossings` runs crossings/crossings.toml (outside CI): osc, startup, trim and tune at
 five crossings of process, supply, temperature and passives, on the extracted cells, with the
 specification's limits and off-switch stress at most 1.5 V. Its last run passed every row
-(SIGNOFF PASS crossings, 2069 s, beside the mismatch run below):
+(SIGNOFF PASS crossings, 2675 s of wall time, with commit 418bd3e's circuit, beside the
+mismatch run below, the whole search and one model bench run):
 
 | crossing | span, % of VDD | off stress, V | lowest, GHz | highest, GHz | overlap, % | Kvco ratio | trimmed swing, V | t90, ns |
 |---|---|---|---|---|---|---|---|---|
-| ff, 1.32 V, -40 C, bcs | 105.8 | 1.089 | 4.486 | 5.505 | 58.4 | 1.434 | 0.629 | 5.56 |
-| ff, 1.32 V, 85 C, wcs | 104.3 | 1.127 | 4.237 | 5.407 | 67.0 | 1.580 | 0.609 | 7.04 |
-| ff, 1.08 V, 85 C, wcs | 106.8 | 0.893 | 4.251 | 5.433 | 69.8 | 1.588 | 0.561 | 6.88 |
-| ss, 1.08 V, 85 C, wcs | 107.0 | 0.861 | 4.319 | 5.610 | 63.1 | 1.608 | 0.543 | 10.36 |
-| ss, 1.08 V, -40 C, bcs | 113.0 | 0.840 | 4.599 | 5.726 | 53.1 | 1.464 | 0.573 | 7.73 |
+| ff, 1.32 V, -40 C, bcs | 105.9 | 1.103 | 4.480 | 5.499 | 57.4 | 1.436 | 0.638 | 3.54 |
+| ff, 1.32 V, 85 C, wcs | 104.3 | 1.133 | 4.236 | 5.410 | 66.8 | 1.589 | 0.608 | 5.28 |
+| ff, 1.08 V, 85 C, wcs | 106.8 | 0.895 | 4.249 | 5.433 | 70.0 | 1.599 | 0.566 | 6.17 |
+| ss, 1.08 V, 85 C, wcs | 107.3 | 0.861 | 4.318 | 5.605 | 62.6 | 1.610 | 0.552 | 9.50 |
+| ss, 1.08 V, -40 C, bcs | 113.6 | 0.842 | 4.594 | 5.720 | 52.3 | 1.467 | 0.581 | 6.22 |
 
 Off stress is the worst legal state (band 0, tail code 7). The smallest coverage margin is
-151 MHz at the low end at ss, 1.08 V, -40 C, bcs. The tightest row is the trimmed swing at
-ss, 1.08 V, 85 C: 0.543 V against 0.54 V, with codes picked at 27 C and 1.2 V.
+156 MHz at the low end at ss, 1.08 V, -40 C, bcs. The tightest row is the trimmed swing at
+ss, 1.08 V, 85 C: 0.552 V against 0.54 V, with codes picked at 27 C and 1.2 V.
 
 ### Mismatch
 

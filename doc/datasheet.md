@@ -260,20 +260,20 @@ missed by 0.5 to 1.5 dB over the corners; it gates nothing.
 These runs are kept out of CI because of their length, and doc/plots.py does not read them.
 Both simulate the extracted cells. The crossings run (`make crossings`) holds osc, startup,
 trim and tune at five crossings of process, supply, temperature and passives, with the
-specification's limits and an off-switch limit of 1.5 V. Its last run read SIGNOFF PASS in
-2069 s.
+specification's limits and an off-switch limit of 1.5 V. Its last run, on the circuit of
+commit 418bd3e, read SIGNOFF PASS in 2675 s.
 
 | Crossing | Span, % of VDD | Off-switch voltage, V | Lowest, GHz | Highest, GHz | Least overlap, % | Kvco ratio | Trimmed swing, V | t90, ns |
 |---|---|---|---|---|---|---|---|---|
-| ff, 1.32 V, -40 C, bcs | 105.8 | 1.089 | 4.486 | 5.505 | 58.4 | 1.434 | 0.629 | 5.56 |
-| ff, 1.32 V, 85 C, wcs | 104.3 | 1.127 | 4.237 | 5.407 | 67.0 | 1.580 | 0.609 | 7.04 |
-| ff, 1.08 V, 85 C, wcs | 106.8 | 0.893 | 4.251 | 5.433 | 69.8 | 1.588 | 0.561 | 6.88 |
-| ss, 1.08 V, 85 C, wcs | 107.0 | 0.861 | 4.319 | 5.610 | 63.1 | 1.608 | 0.543 | 10.36 |
-| ss, 1.08 V, -40 C, bcs | 113.0 | 0.840 | 4.599 | 5.726 | 53.1 | 1.464 | 0.573 | 7.73 |
+| ff, 1.32 V, -40 C, bcs | 105.9 | 1.103 | 4.480 | 5.499 | 57.4 | 1.436 | 0.638 | 3.54 |
+| ff, 1.32 V, 85 C, wcs | 104.3 | 1.133 | 4.236 | 5.410 | 66.8 | 1.589 | 0.608 | 5.28 |
+| ff, 1.08 V, 85 C, wcs | 106.8 | 0.895 | 4.249 | 5.433 | 70.0 | 1.599 | 0.566 | 6.17 |
+| ss, 1.08 V, 85 C, wcs | 107.3 | 0.861 | 4.318 | 5.605 | 62.6 | 1.610 | 0.552 | 9.50 |
+| ss, 1.08 V, -40 C, bcs | 113.6 | 0.842 | 4.594 | 5.720 | 52.3 | 1.467 | 0.581 | 6.22 |
 
 Off-switch voltage is read in the worst legal state (band 0, tail code 7). The smallest
-coverage margin is 151 MHz, at the low end at ss, 1.08 V, -40 C, bcs. The tightest row is the
-trimmed swing at ss, 1.08 V, 85 C, which reads 0.543 V against 0.54 V with the codes picked at
+coverage margin is 156 MHz, at the low end at ss, 1.08 V, -40 C, bcs. The tightest row is the
+trimmed swing at ss, 1.08 V, 85 C, which reads 0.552 V against 0.54 V with the codes picked at
 27 C and 1.2 V.
 
 The sign-off run draws six mismatch samples of the tune testbench at typical, shown in the

@@ -352,9 +352,10 @@ sit in series with the tail current, which the plan's tail (gate switching, no s
 series, a bias line with tau of at most 1.5 ns) had avoided; the plan's fast line is exactly
 what let the reference diode's 1 MHz noise through, and with the gates never switched a fast
 line is not needed for start-up. Each switch drops about 13 mV at its
-group current at slow_cold. In the working-copy runs the trimmed swing at slow_cold read
-0.584 V (0.605 V before) and start-up at slow_cold fell from 8.69 ns to 6.87 ns, because the legs conduct as
-soon as their switches close. In standby BL follows the diode within 0.2 us at typical and 2.2
+group current at slow_cold. In the working-copy runs of the earlier step the trimmed swing
+at slow_cold read 0.584 V (0.605 V before) and start-up at slow_cold fell from 8.69 ns to
+6.87 ns, because the legs conduct as soon as their switches close. The CI run of commit
+418bd3e, with the present tail, read 0.606 V and 7.17 ns. In standby BL follows the diode within 0.2 us at typical and 2.2
 us at slow_cold after IREF first flows (tail_settle).
 
 ### The osc bench through the control logic
