@@ -201,11 +201,14 @@ test or run that now covers it. Every run named here is part of
      - high
      - The README keeps the budget bench by bench. The crossings, the mismatch runs at
        slow_cold and fast_hot, the schematic runs and the whole search with the transistor
-       VCO are make targets outside CI. The model bench splits its 34 transients over four
-       ngspice runs, which took it from 17 to 11 minutes of wall time at typical.
-     - The README gives the wall time of the last whole CI run: 28 minutes (1667 s), inside
-       the 30 aimed at. The run that held the model fault as a [[fault]] entry took 48
-       minutes, so a model fault that every corner reads will put CI over 30 minutes.
+       VCO are make targets outside CI. The model bench splits its 32 band transients over
+       four ngspice runs that start with the bench, beside its AC and .noise runs, each
+       writing its output to a file (a pipe read late had held each run until the one before
+       it was read).
+     - The README gives the wall time of the last whole CI run: 41 minutes (2452 s, commit
+       8f61bd8), over the 30 aimed at: 28.5 minutes for the rows and 12 for the faults, nearly
+       all of it the model fault's three model-bench runs. The case stays open as a miss of
+       the aim, with the levers left named in the README (CI time).
    * - R18
      - coverage kept only 37 MHz at ss, 1.08 V, -40 C, bcs, before extraction lowered the
        top end.

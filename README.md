@@ -161,15 +161,16 @@ ss, 1.08 V, 85 C: 0.552 V against 0.54 V, with codes picked at 27 C and 1.2 V.
 ### Mismatch
 
 `signoff run` draws the tune bench's six mismatch samples at typical, where the least overlap
-of the six was 62.1% (62.1 to 62.8%). `make mismatch` draws six at slow_cold and at fast_hot
-with `signoff sim` (outside CI). Its last run, on the extracted cells:
+of the six was 61.3% (61.3 to 61.8%) in the CI run of commit 418bd3e. `make mismatch` draws six at slow_cold and at fast_hot
+with `signoff sim` (outside CI). Its last run, on the extracted cells with commit 418bd3e's circuit (3239 s of wall time,
+beside the crossings run):
 
 | corner | least overlap, % of step | lowest, GHz | highest, GHz | Kvco ratio |
 |---|---|---|---|---|
-| slow_cold, nominal | 47.3 | 4.364 | 5.660 | 1.635 |
-| slow_cold, 6 samples | 47.0 to 47.7 | 4.360 to 4.366 | 5.648 to 5.672 | 1.629 to 1.640 |
-| fast_hot, nominal | 71.3 | 4.448 | 5.466 | 1.406 |
-| fast_hot, 6 samples | 71.2 to 71.8 | 4.445 to 4.453 | 5.458 to 5.476 | 1.402 to 1.409 |
+| slow_cold, nominal | 46.6 | 4.360 | 5.658 | 1.643 |
+| slow_cold, 6 samples | 46.3 to 46.6 | 4.358 to 4.362 | 5.645 to 5.665 | 1.637 to 1.647 |
+| fast_hot, nominal | 70.9 | 4.445 | 5.465 | 1.411 |
+| fast_hot, 6 samples | 70.6 to 71.1 | 4.440 to 4.448 | 5.454 to 5.470 | 1.408 to 1.415 |
 
 All six samples at slow_cold solved their operating points and read all 32 transients. The
 sample that once stopped in its operating point there (design notes, Operating point failed in
@@ -208,8 +209,7 @@ Each is a patch that signoff applies to a copy, never a switch in the product:
   on the LSB unit's switch gate left out. Caught by LVS.
 - tests/faults/search_compare.patch (signoff/masvarel.toml): the band search's last compare
   turned round, so that it keeps the neighbouring band farther from the target. Caught by
-  logic_bench: 112 failures in the fault's copy (`signoff run signoff/masvarel.toml --only
-  faults`, stopped before its clean rerun of every row had finished).
+  logic_bench: 109 failures in the fault's copy (CI runs of commits 418bd3e and 8f61bd8).
 - tests/faults/bias_cap_digit.patch (signoff/masvarel.toml): the tail's quiet bias-line MIM
   typed 8 um square in place of 80 um. Caught by phase_noise: in the fault's copy it read
   -101.4, -107.7 and -100.2 dBc/Hz at typical, slow_cold and fast_hot (CI run of commit
@@ -222,8 +222,9 @@ Each is a patch that signoff applies to a copy, never a switch in the product:
 
 ### Verdict
 
-The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit 418bd3e,
-reads SIGNOFF PASS: every row above is met at its corners, each of its three planted faults
+The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit 8f61bd8,
+reads SIGNOFF PASS, with the same figures as the CI run of commit 418bd3e that the tables
+above quote: every row above is met at its corners, each of its three planted faults
 is caught, and signoff/pending is empty. The drawn cells' own configurations read SIGNOFF PASS
 in the same run. The stretch row for phase noise is printed and gates nothing.
 
@@ -250,39 +251,41 @@ and extracts the cells, and runs `signoff run` on every configuration in signoff
 
 ## CI time
 
-CI aims at 30 minutes on 8 cores. The last whole CI run, `.ci/run` on a clean clone, took
-28 minutes (1667 s) on 8 cores, commit 5a477c0: 1509 s for the rows of
-signoff/masvarel.toml and 130 s for its two faults, with the figures in the table above. The
-run before it, with the model fault still a [[fault]] entry, took 48 minutes
-(2897 s): 1535 s for the rows of signoff/masvarel.toml and 1334 s for its three faults, of
-which the model fault's three model-bench runs were most. One extracted transient takes 19 s
-of CPU for 15 ns at typical and 25 s for 22 ns at slow_cold (tune bench, 32 transients in 615
-and 808 s). Each ngspice run uses one thread, signoff runs up to eight at once, and the model
-bench splits its transients over four ngspice runs of its own. The budget:
+CI aims at 30 minutes on 8 cores and does not reach it. The last whole CI run, `.ci/run` on a
+clean clone of commit 8f61bd8, took 41 minutes (2452 s) on 8 cores, with `make search`
+running beside it on one core: 1712 s for the rows of signoff/masvarel.toml and 705 s for its
+three faults, run side by side, of which the model fault took 704 s. The figures of every row
+equal those of the run before it, on commit 418bd3e, which took 62 minutes (3740 s: 2056 s
+for the rows and 1644 s for the faults) because the model bench's four transient runs were
+each held by an unread pipe (design notes, Model bench's workers held by their pipes). One
+extracted transient takes 19 s of CPU for 15 ns at typical and 25 s for 22 ns at slow_cold
+(tune bench, measured once on an earlier commit). Each ngspice run uses one thread, signoff
+runs up to eight jobs at once, and the model bench runs up to five ngspice runs of its own.
+The budget, as wall time of each job in the last CI run, with the jobs sharing the cores:
 
-| Job | Runs | CPU a run | CPU in all |
+| Job | Runs | Wall time a run | Note |
 |---|---|---|---|
-| make test, make layout extracted cosim | 1 | 4 s, 7 s and under 1 s | 12 s |
-| osc | 3 corners, 72 ns through the control logic | 2.7 min (typical) | about 9 min |
-| tune | 3 corners and 6 mismatch samples at typical | 9.5 to 11 min (13.5 at slow_cold) | 96 min |
-| trim | 3 corners, 10 or 11 transients each | 3.4 to 4.6 min | 12.2 min |
-| startup | slow_cold | 2.1 min | 2.1 min |
-| model | 3 corners: AC and .noise runs, 34 transients on four workers | 13 to 19 min | about 47 min |
-| bufloop | 3 corners, AC | under 1 s | under 1 min |
-| ctrl | Icarus, once | 25 s | 0.4 min |
-| flow | once, two cores | 2.3 to 3.3 min of wall time | about 5 min |
-| fault inductor_digits | osc at typical | 2.7 min | 2.7 min |
-| fault search_compare | ctrl | 25 s | 0.4 min |
-| vco_core, vco_coarse, vco_series | DRC, LVS, extraction and one AC bench each | 9 to 11 s | 0.5 min |
+| make test, make layout extracted cosim | 1 | under a minute in all | |
+| osc | 3 corners, 72 ns through the control logic | 2.9 to 3.7 min | |
+| tune | 3 corners and 6 mismatch samples at typical | 12.1 to 17.0 min | 17.0 at slow_cold, 16.4 for the last sample |
+| trim | 3 corners, 10 or 11 transients each, one after another | 6.0 to 9.7 min | |
+| startup | slow_cold | 5.2 min | |
+| model | 3 corners: AC, held and .noise runs on one worker beside 32 transients on four, then 2 | 9.9 to 11.3 min | |
+| bufloop | 3 corners, AC | under 1 s | |
+| ctrl | Icarus, once | 53 s | |
+| flow | once, two cores | 5.0 min | |
+| fault inductor_digits | osc at typical | 3.9 min | beside the other faults |
+| fault bias_cap_digit | model at 3 corners | 11.7 min | beside the other faults |
+| fault search_compare | ctrl | 35 s | beside the other faults |
+| vco_core, vco_coarse, vco_series | DRC, LVS, extraction and one AC bench each | 9 to 14 s, from the checks' own times | |
 
-The jobs hold about 175 minutes of CPU, 22 minutes on eight cores if they packed perfectly.
-The nine tune runs and the three model runs are twelve jobs of 10 to 19 minutes, so the rows
-take about 26 minutes. The run above spent 22 minutes on its faults, most of them in the
-model bench's runs for the model fault, so a model fault as a [[fault]] entry puts CI near
-50 minutes.
-The levers left are the transients' length, set by the read window's settling (15 ns, 22 ns
-at 1.08 V), and the model's 32 transistor transients, which repeat the tune bench's because
-benches share no results.
+The rows start in the specification's order, up to eight at once. The three osc runs and the
+nine tune runs fill the first slots, so the last tune runs wait for the first to end, and the
+model bench starts 16 minutes in: the rows take 28.5 minutes. The faults add 12 minutes,
+nearly all the model fault's. Every model row comes from the one model bench, so no model
+figure is cheaper for that fault to aim at. The levers left are the transients' length, set
+by the read window's settling (15 ns, 22 ns at 1.08 V), and the model's 32 transistor
+transients, which repeat the tune bench's because benches share no results.
 
 ## Benches
 
