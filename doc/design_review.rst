@@ -65,7 +65,8 @@ test or run that now covers it. Every run named here is part of
      - The model bench at every corner prints each term (pn_thermal_dbc, pn_ctrl_dbc,
        pn_x_dbc, pn_tail_dbc) and the noise factor's parts beside pn_dbc (phase_noise); the
        fault tests/faults/bias_cap_digit.patch shrinks the filter's MIM and must fail
-       phase_noise.
+       phase_noise, which it did at typical and fast_hot in the CI runs of commits 418bd3e
+       and 8f61bd8.
    * - R5
      - every band: comparing the model with transistors at 0.6 V puts the reference about
        0.7% above the band centre.

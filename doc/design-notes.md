@@ -355,8 +355,8 @@ line is not needed for start-up. Each switch drops about 13 mV at its
 group current at slow_cold. In the working-copy runs of the earlier step the trimmed swing
 at slow_cold read 0.584 V (0.605 V before) and start-up at slow_cold fell from 8.69 ns to
 6.87 ns, because the legs conduct as soon as their switches close. The CI run of commit
-418bd3e, with the present tail, read 0.606 V and 7.17 ns. In standby BL follows the diode within 0.2 us at typical and 2.2
-us at slow_cold after IREF first flows (tail_settle).
+418bd3e, with the present tail, read 0.606 V and 7.17 ns. In standby BL follows the diode
+within 0.2 us at typical and 2.2 us at slow_cold after IREF first flows (tail_settle).
 
 ### The osc bench through the control logic
 With vco_ctrl in the osc bench (d_cosim running Icarus), a second transient in the same
@@ -391,8 +391,9 @@ bias line's MIM typed 8 um square for 80 um. tail_noise at tail code 7 read 118,
 pA/rtHz with it at typical, slow_cold and fast_hot (34, 33 and 35 without). In the clean-clone
 CI run of commit 418bd3e the fault's copy read phase_noise -101.4, -107.7 and -100.2 dBc/Hz,
 so it is caught at typical and fast_hot; at slow_cold the tail's FM term stays at -112.2
-dBc/Hz. Every model row comes from the one model bench, so no model figure is cheaper to aim
-at: the fault's run took 1643 s of that CI run's wall time, the model bench at three corners.
+dBc/Hz. The CI run of commit 8f61bd8 read the same three figures. Every model row comes from
+the one model bench, so no model figure is cheaper to aim at: the fault's run took 1643 s of
+the first of those CI runs and 704 s of the second, after the change in the next note.
 
 ### Model bench's workers held by their pipes
 The model bench started its four transient runs with their output on pipes and read them one
@@ -404,4 +405,6 @@ start with the bench, beside the AC and .noise runs, from which they need nothin
 tail-gain transients start once the model's trim has picked the tail code. A run at typical
 (`signoff sim signoff/masvarel.toml model --corner typical`, beside the crossings and mismatch
 runs, a load of about 18 on 8 cores) printed the same figures to the last digit and took 17
-minutes; the band transients ended within 21 s of each other.
+minutes; the band transients ended within 21 s of each other. In the clean-clone CI run of
+commit 8f61bd8 the model bench took 9.9 to 11.3 minutes a corner, where it had taken 14.2 to
+19.1, and the whole CI run 2452 s, where it had taken 3740 s.
