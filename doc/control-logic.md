@@ -85,7 +85,10 @@ CTRL through the loop filter's 1 kOhm and 20 pF, about 20 ns a time constant. A 
 needs 120 ns to come within 1 mV, and HOLD_WAIT = 32 gives 320 ns at 100 MHz (2.7 times
 that). After a band change X and the bias settle in 11.1 ns at slow_cold on the extracted
 cells (startup bench), and BAND_WAIT = 4 gives 40 ns at 100 MHz (3.6 times that). Both margins
-grow at a slower reference.
+grow at a slower reference. On the present tail, whose legs are switched at their drains, a
+band change leaves the tail's bias alone, and the startup bench reads X settled in 10.9 ns
+(CI runs of commits 418bd3e and 8f61bd8); the wait and the testbench keep the earlier 11.1 ns,
+the larger of the two.
 
 ### Clock crossing
 
