@@ -129,7 +129,11 @@ Its last finished run, made on the previous tail (legs switched at their gates),
 bands 8, 12, 10 and 9, then band 8 again as the neighbour, and kept band 8, which runs at
 4.904 GHz at CTRL 0.6 V. That is a hit: band 8 holds 4.9 GHz inside
 its CTRL range at typical (4.809 to 4.926 GHz in the tune bench). The run took 2 hours of one
-core for 2.45 us of simulated time.
+core for 2.45 us of simulated time. A rerun on the present tail, started beside the CI, crossings and
+mismatch runs, stopped at the bench's 150-minute time-out with 1.9 of its 2.45 us simulated:
+it had counted bands 8, 12, 10 and 9, the same order as before, and had loaded band 8 again
+for the neighbour's count. Its result was not reached, so the hit above is from the previous
+tail.
 
 ## Tuning
 

@@ -408,3 +408,11 @@ runs, a load of about 18 on 8 cores) printed the same figures to the last digit 
 minutes; the band transients ended within 21 s of each other. In the clean-clone CI run of
 commit 8f61bd8 the model bench took 9.9 to 11.3 minutes a corner, where it had taken 14.2 to
 19.1, and the whole CI run 2452 s, where it had taken 3740 s.
+
+### The whole search stopped at its time-out
+`make search` on the present tail ran beside the crossings, mismatch and model runs and the
+second CI run, a load of up to 20 on 8 cores, and got 119 minutes of CPU in 150 of wall time.
+signoff stopped it at the search bench's 150-minute limit with 1.9 of 2.45 us simulated, after
+the counts in bands 8, 12, 10 and 9 and with band 8 loaded again for the neighbour's count.
+The search on one free core took 2 hours on the previous tail. The fix is to run it alone;
+that run has not been made yet.
