@@ -206,8 +206,8 @@ test or run that now covers it. Every run named here is part of
        four ngspice runs that start with the bench, beside its AC and .noise runs, each
        writing its output to a file (a pipe read late had held each run until the one before
        it was read).
-     - The README gives the wall time of the last whole CI run: 41 minutes (2452 s, commit
-       8f61bd8), over the 30 aimed at: 28.5 minutes for the rows and 12 for the faults, nearly
+     - The README gives the wall time of the last whole CI run: 37 minutes (2197 s, commit
+       5a98412), over the 30 aimed at: 25 minutes for the rows and 11 for the faults, nearly
        all of it the model fault's three model-bench runs. The case stays open as a miss of
        the aim, with the levers left named in the README (CI time).
    * - R18

@@ -252,9 +252,11 @@ and extracts the cells, and runs `signoff run` on every configuration in signoff
 ## CI time
 
 CI aims at 30 minutes on 8 cores and does not reach it. The last whole CI run, `.ci/run` on a
-clean clone of commit 8f61bd8, took 41 minutes (2452 s) on 8 cores, with `make search`
-running beside it on one core: 1712 s for the rows of signoff/masvarel.toml and 705 s for its
-three faults, run side by side, of which the model fault took 704 s. The figures of every row
+clean clone of commit 5a98412, took 37 minutes (2197 s) on 8 cores with nothing beside it: 1509 s for the
+rows of signoff/masvarel.toml and 656 s for its three faults, run side by side, nearly all of
+it the model fault's. The run before it, on commit 8f61bd8, took 41 minutes (2452 s) with
+`make search` running beside it on one core: 1712 s for the rows and 705 s for the faults,
+and the job times below are from that run. The figures of every row
 equal those of the run before it, on commit 418bd3e, which took 62 minutes (3740 s: 2056 s
 for the rows and 1644 s for the faults) because the model bench's four transient runs were
 each held by an unread pipe (design notes, Model bench's workers held by their pipes). One
