@@ -65,7 +65,8 @@ vco_core, vco_coarse and vco_series are drawn (layout/), and every row below tha
 simulates their extraction ("extracted" in the table): Magic's netlist with its wiring capacitance, with each device's fingers
 merged into one device (layout/merge_fingers.py). vco_tail, vco_buf and the inductor are not
 drawn and are simulated from their SPICE netlists. The table is the last whole run,
-`signoff run signoff/masvarel.toml` in the clean-clone CI run of commit 418bd3e, which writes the same figures to
+`signoff run signoff/masvarel.toml` in the clean-clone CI run of commit 418bd3e, which writes
+the same figures to
 build/signoff/masvarel/spec/values.csv and judges them against the specification's limits.
 That file's netlist column reads "schematic" for these rows, while the run's cells.spice holds
 the three extracted cells and its notes name vco_tail and vco_buf as the cells without a
@@ -161,9 +162,10 @@ ss, 1.08 V, 85 C: 0.552 V against 0.54 V, with codes picked at 27 C and 1.2 V.
 ### Mismatch
 
 `signoff run` draws the tune bench's six mismatch samples at typical, where the least overlap
-of the six was 61.3% (61.3 to 61.8%) in the CI run of commit 418bd3e. `make mismatch` draws six at slow_cold and at fast_hot
-with `signoff sim` (outside CI). Its last run, on the extracted cells with commit 418bd3e's circuit (3239 s of wall time,
-beside the crossings run):
+of the six was 61.3% (61.3 to 61.8%) in the CI run of commit 418bd3e. `make mismatch` draws
+six at slow_cold and at fast_hot with `signoff sim` (outside CI). Its last run, on the
+extracted cells with commit 418bd3e's circuit (3239 s of wall time, beside the crossings
+run):
 
 | corner | least overlap, % of step | lowest, GHz | highest, GHz | Kvco ratio |
 |---|---|---|---|---|
@@ -222,9 +224,9 @@ Each is a patch that signoff applies to a copy, never a switch in the product:
 
 ### Verdict
 
-The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit 8f61bd8,
-reads SIGNOFF PASS, with the same figures as the CI run of commit 418bd3e that the tables
-above quote: every row above is met at its corners, each of its three planted faults
+The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit 5a98412,
+reads SIGNOFF PASS, with the same figures as the CI runs of commits 418bd3e (which the tables
+above quote) and 8f61bd8: every row above is met at its corners, each of its three planted faults
 is caught, and signoff/pending is empty. The drawn cells' own configurations read SIGNOFF PASS
 in the same run. The stretch row for phase noise is printed and gates nothing.
 
@@ -252,18 +254,19 @@ and extracts the cells, and runs `signoff run` on every configuration in signoff
 ## CI time
 
 CI aims at 30 minutes on 8 cores and does not reach it. The last whole CI run, `.ci/run` on a
-clean clone of commit 5a98412, took 37 minutes (2197 s) on 8 cores with nothing beside it: 1509 s for the
-rows of signoff/masvarel.toml and 656 s for its three faults, run side by side, nearly all of
-it the model fault's. The run before it, on commit 8f61bd8, took 41 minutes (2452 s) with
-`make search` running beside it on one core: 1712 s for the rows and 705 s for the faults,
-and the job times below are from that run. The figures of every row
-equal those of the run before it, on commit 418bd3e, which took 62 minutes (3740 s: 2056 s
-for the rows and 1644 s for the faults) because the model bench's four transient runs were
+clean clone of commit 5a98412, took 37 minutes (2197 s) on 8 cores with nothing beside it:
+1509 s for the rows of signoff/masvarel.toml and 656 s for its three faults, run side by
+side, nearly all of it the model fault's. The CI run of commit 8f61bd8 took 41 minutes
+(2452 s) with `make search` running beside it on one core: 1712 s for the rows and 705 s for
+the faults, and the job times below are from that run. Both read the same figures for every
+row as the CI run of commit 418bd3e, which took 62 minutes (3740 s: 2056 s for the rows and
+1644 s for the faults) because the model bench's four transient runs were
 each held by an unread pipe (design notes, Model bench's workers held by their pipes). One
 extracted transient takes 19 s of CPU for 15 ns at typical and 25 s for 22 ns at slow_cold
 (tune bench, measured once on an earlier commit). Each ngspice run uses one thread, signoff
 runs up to eight jobs at once, and the model bench runs up to five ngspice runs of its own.
-The budget, as wall time of each job in the last CI run, with the jobs sharing the cores:
+The budget, as wall time of each job in the CI run of commit 8f61bd8, with the jobs sharing
+the cores:
 
 | Job | Runs | Wall time a run | Note |
 |---|---|---|---|
@@ -283,8 +286,8 @@ The budget, as wall time of each job in the last CI run, with the jobs sharing t
 
 The rows start in the specification's order, up to eight at once. The three osc runs and the
 nine tune runs fill the first slots, so the last tune runs wait for the first to end, and the
-model bench starts 16 minutes in: the rows take 28.5 minutes. The faults add 12 minutes,
-nearly all the model fault's. Every model row comes from the one model bench, so no model
+model bench starts 16 minutes in: the rows took 28.5 minutes in that run (25 in the run of
+5a98412). The faults add 11 to 12 minutes, nearly all the model fault's. Every model row comes from the one model bench, so no model
 figure is cheaper for that fault to aim at. The levers left are the transients' length, set
 by the read window's settling (15 ns, 22 ns at 1.08 V), and the model's 32 transistor
 transients, which repeat the tune bench's because benches share no results.
