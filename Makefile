@@ -3,7 +3,7 @@
 CONFIG := signoff/masvarel.toml
 PYTHON ?= python3
 
-.PHONY: setup cosim osc search test signoff tune startup trim layout extracted crossings schematic mismatch datasheet clean
+.PHONY: setup cosim osc search test signoff tune startup trim layout extracted merge-check crossings schematic mismatch datasheet clean
 
 DRAWN := vco_core vco_coarse vco_series
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -52,6 +52,10 @@ build/extracted/%.spice: build/layout/%.gds signoff/%.toml ip/%.sp
 
 build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
+
+# each drawn cell's own bench on its per-finger and merged netlists, at typical
+merge-check: layout extracted
+	$(PYTHON) layout/merge_check.py
 
 # the whole sign-off, as CI runs it
 signoff: setup layout extracted cosim

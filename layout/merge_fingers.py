@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-KNOWN = ("w", "l", "as", "ad", "ps", "pd", "pre_layout")
+SUMMED = ("w", "as", "ad", "ps", "pd")
+KEPT = ("pre_layout",)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -17,7 +18,7 @@ def value(text):
 
 
 def merge(lines):
-    # group fingers by model, gate, bulk, length and their unordered diffusion pair
+    # group fingers by model, gate, bulk, length, width and their unordered diffusion pair
     groups = {}
     order = []
     others = []
@@ -30,38 +31,46 @@ def merge(lines):
         params = dict(word.split("=", 1) for word in words[6:])
         if "l" not in params or "w" not in params:
             raise ValueError(f"device without w or l: {line}")
-        unknown = sorted(set(params) - set(KNOWN))
+        unknown = sorted(set(params) - set(SUMMED) - set(KEPT) - {"l", "w"})
         if unknown:
             raise ValueError(f"device with {', '.join(unknown)}, which a merge would drop: {line}")
-        key = (model, gate, bulk, params["l"], tuple(sorted((drain, source))))
+        key = (model, gate, bulk, params["l"], value(params["w"]), tuple(sorted((drain, source))))
+        kept = {name: params[name] for name in KEPT if name in params}
         if key not in groups:
-            groups[key] = {"drain": drain, "source": source, "count": 0, "w": 0.0, "area": {}, "perimeter": {}}
+            groups[key] = {"drain": drain, "source": source, "count": 0, "area": {}, "perimeter": {}, "kept": kept}
             order.append(key)
         group = groups[key]
+
+        # pass the other parameters through only where every finger agrees
+        if kept != group["kept"]:
+            raise ValueError(f"fingers of one device disagree on {kept} against {group['kept']}: {line}")
         group["count"] += 1
-        group["w"] += value(params["w"])
 
         # keep each diffusion's area and perimeter with its own net, since fingers alternate
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
             group["area"][net] = group["area"].get(net, 0.0) + value(params.get(area, "0"))
             group["perimeter"][net] = group["perimeter"].get(net, 0.0) + value(params.get(perimeter, "0"))
 
-    # write one device a group, with its fingers as ng
+    # write one device a group, its fingers as m copies of one finger
+    # The kit's model divides its outer fringe capacitance by ng, so ten fingers as one device
+    # with ng=10 held 14% less gate capacitance at 5 GHz than the ten fingers that Magic
+    # extracts. m copies of one finger simulated exactly as the separate fingers.
     merged = []
     for index, key in enumerate(order):
-        model, gate, bulk, length, _ = key
+        model, gate, bulk, length, width, _ = key
         group = groups[key]
         drain, source = group["drain"], group["source"]
-        share = 0.5 if drain == source else 1.0
+        share = (0.5 if drain == source else 1.0) / group["count"]
         sizes = {
-            "w": group["w"],
+            "w": width,
             "as": group["area"][source] * share,
             "ad": group["area"][drain] * share,
             "ps": group["perimeter"][source] * share,
             "pd": group["perimeter"][drain] * share,
         }
         text = " ".join(f"{name}={number:.6g}" for name, number in sizes.items())
-        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} {text} l={length} ng={group['count']}")
+        kept = "".join(f" {name}={setting}" for name, setting in group["kept"].items())
+        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} {text} l={length} ng=1 m={group['count']}{kept}")
     return others, merged
 
 
