@@ -13,7 +13,7 @@ setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
 
 # oscillator at typical: frequency, swing and power
-osc: setup cosim
+osc: setup layout extracted cosim
 	signoff sim $(CONFIG) osc --corner typical --out build/osc
 
 # control logic for the transistor benches, which run it in Icarus through d_cosim
@@ -73,7 +73,7 @@ schematic: setup
 
 # the tune bench's six mismatch samples at the other two corners, outside CI
 # (signoff run draws them at typical only)
-mismatch: setup layout extracted
+mismatch: setup layout extracted cosim
 	signoff sim $(CONFIG) tune --samples 6 --corner slow_cold,fast_hot --out build/mismatch
 
 # the whole band search with the transistor VCO at typical, outside CI (about 2 h of one core)
@@ -81,7 +81,7 @@ search: setup layout extracted cosim
 	signoff sim $(CONFIG) search --corner typical --out build/search
 
 # single benches at typical, while working
-tune startup trim: setup
+tune startup trim: setup layout extracted cosim
 	signoff sim $(CONFIG) $@ --corner typical --out build/$@
 
 # datasheet curves and tables from one sign-off run
