@@ -84,11 +84,13 @@ search: setup layout extracted cosim
 tune startup trim: setup layout extracted cosim
 	signoff sim $(CONFIG) $@ --corner typical --out build/$@
 
-# datasheet curves and tables from one sign-off run
+# datasheet curves and tables from one sign-off run, named by its commit and command
+# (make datasheet RUN=FOLDER RUN_NAME="signoff run signoff/masvarel.toml, commit 1234abc")
 RUN ?= build/signoff/masvarel
 datasheet:
+	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to the commit and command of the run"; exit 1; }
 	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/plots.py $(RUN) --name "$(RUN_NAME)"
 
 # band table for the logic testbench, from the model bench's logs of the last whole run
 # (BAND_LOGS="typical=LOG slow_cold=LOG fast_hot=LOG" takes other logs)
