@@ -49,5 +49,51 @@ echo "c_base_ff = $&c_base_ff"
 echo "step_ff = $&step_ff"
 echo "q_all_on = $&q_all_on"
 echo "on_off_ratio = $&on_off_ratio"
+
+* drive LP alone, LN held at AC ground
+alter VONN acmag = 0
+alter VOFFN acmag = 0
+ac lin 1 5e9 5e9
+let w = 2*pi*5e9
+let c_lp_on_ff = imag(-i(VONP)/v(onp))/w*1e15
+let c_lp_off_ff = imag(-i(VOFFP)/v(offp))/w*1e15
+set lp_on = "$&c_lp_on_ff"
+set lp_off = "$&c_lp_off_ff"
+
+* drive LN alone, LP held at AC ground
+alter VONN acmag = 0.5
+alter VOFFN acmag = 0.5
+alter VONP acmag = 0
+alter VOFFP acmag = 0
+ac lin 1 5e9 5e9
+let w = 2*pi*5e9
+let c_ln_on_ff = imag(-i(VONN)/v(onn))/w*1e15
+let c_ln_off_ff = imag(-i(VOFFN)/v(offn))/w*1e15
+
+* compare the sides in each code, as a percent of their mean
+let c_lp_on_ff = $lp_on
+let c_lp_off_ff = $lp_off
+let skew_on_pct = 200*abs(c_lp_on_ff - c_ln_on_ff)/(c_lp_on_ff + c_ln_on_ff)
+let skew_off_pct = 200*abs(c_lp_off_ff - c_ln_off_ff)/(c_lp_off_ff + c_ln_off_ff)
+echo "c_lp_on_ff = $&c_lp_on_ff"
+echo "c_ln_on_ff = $&c_ln_on_ff"
+echo "c_lp_off_ff = $&c_lp_off_ff"
+echo "c_ln_off_ff = $&c_ln_off_ff"
+echo "skew_on_pct = $&skew_on_pct"
+echo "skew_off_pct = $&skew_off_pct"
+
+* report the code where the sides differ most
+if skew_on_pct > skew_off_pct
+  let c_lp_ff = c_lp_on_ff
+  let c_ln_ff = c_ln_on_ff
+  let skew_pct = skew_on_pct
+else
+  let c_lp_ff = c_lp_off_ff
+  let c_ln_ff = c_ln_off_ff
+  let skew_pct = skew_off_pct
+end
+echo "c_lp_ff = $&c_lp_ff"
+echo "c_ln_ff = $&c_ln_ff"
+echo "skew_pct = $&skew_pct"
 .endc
 .end

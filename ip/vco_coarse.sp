@@ -49,7 +49,7 @@ XCA A LP cap_cmim w=7.8u l=7.8u  $ 93 fF, 46 fF differential when on: on/off rat
 XCB B LN cap_cmim w=7.8u l=7.8u
 
 * short A to B when on
-XMS A ON B VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  $ 26 Ohm, array loss under 0.2 mS at band 8
+XMS A ON B VSS sg13_lv_nmos w=24u l=0.13u ng=5 as=5.28p ad=5.28p ps=31u pd=31u  $ 26 Ohm, array loss under 0.2 mS at band 8, five fingers so that A and B see equal junctions
 
 * hold A and B at VSS when on
 * With the switch on, A and B sit at its midpoint and swing about 2% of the tank, so these can be

@@ -6,10 +6,8 @@ set cap_base 3.3
 set cap_decap 8.0
 set switch_w 24.0
 set switch_l 0.13
-set switch_fingers 4
-# Contacts cover a fifth of each switch finger. Full-length strips coupled A to B by 3.6 fF in
-# every unit and held the extracted on/off ratio at 3.2 at typical.
-set switch_cover 20
+# An odd finger count gives A and B one outer strip each, so both sides see the same junction.
+set switch_fingers 5
 set pulldown_w 0.3
 set pulldown_l 0.5
 set pullup_w 0.15
@@ -70,6 +68,31 @@ proc stack {x y low high {narrow 0}} {
         }
     }
     for {set m $low} {$m < $high} {incr m} { square via$m $x $y 0.2 }
+}
+
+# count the cuts of via level m that fit in a length of metal
+# TopVia1 (level 5) keeps 0.1 um of Metal5 round its cuts, the lower levels 0.045 um.
+proc cuts {m length} {
+    if {$m == 5} {
+        set n [expr {int(($length - 0.2 + 0.42) / 0.84 + 1e-6)}]
+    } else {
+        set n [expr {int(($length - 0.1 + 0.29) / 0.48 + 1e-6)}]
+        if {$n < 4} { set n [expr {min(3, int(($length - 0.1 + 0.22) / 0.41 + 1e-6))}] }
+    }
+    return [expr {max($n, 1)}]
+}
+
+# draw a cell of via arrays that fill w by h um, from Metal bot to Metal top
+proc array {name bot top w h} {
+    load $name
+    box values 0 0 0 0
+    set nx {}
+    set ny {}
+    for {set m $bot} {$m < $top} {incr m} {
+        lappend nx [cuts $m $w]
+        lappend ny [cuts $m $h]
+    }
+    sg13g2::via_draw [dict create metalbot metal$bot metaltop metal$top nxcuts $nx nycuts $ny]
 }
 
 # drop from TopMetal1 to a Metal5 pad
@@ -187,7 +210,7 @@ proc escape {info pin x y flip x_end {tall 0}} {
 set mos_pins {D S G B}
 set small {polycov 20 viagate 0 viasrc 0 viadrn 0 guard 1}
 set sw [device vco_coarse_switch sg13_lv_nmos [list w [expr {$switch_w / $switch_fingers}] \
-    l $switch_l nf $switch_fingers diffcov $switch_cover guard 1 conn_gates 1 viasrc 0 viadrn 0] {D0 S1 D2 S3 G B}]
+    l $switch_l nf $switch_fingers diffcov 10 guard 1 conn_gates 1 viasrc 0 viadrn 0] {D0 S1 G B}]
 set pd [device vco_coarse_pulldown sg13_lv_nmos [concat [list w $pulldown_w l $pulldown_l] $small] $mos_pins]
 set pu [device vco_coarse_pullup sg13_lv_pmos [concat [list w $pullup_w l $pullup_l] $small] $mos_pins]
 set cu [device vco_coarse_unitcap cap_cmim [list w $cap_unit l $cap_unit] {C1 C2}]
@@ -201,6 +224,51 @@ set p2 [device vco_coarse_drive2p sg13_lv_pmos [concat [list w $drive2_p_w l $dr
 set vn [device vco_coarse_offsink sg13_lv_nmos [concat [list w $offsink_w l $offsink_l] $small] $mos_pins]
 set vp [device vco_coarse_offdiode sg13_lv_pmos [concat [list w $offdiode_w l $offdiode_l] $small] $mos_pins]
 
+# split the switch contacts, A's over the upper half of its strips and B's over the lower
+# Full-length contact strips side by side once coupled A to B by 3.6 fF a unit and held the
+# extracted on/off ratio at 3.2. Here A and B meet only end to end on the centre line, since
+# every 0.5 um of side-by-side overlap cost about 0.16 of on/off ratio at fast_hot.
+lassign [dict get $sw D0] strip0
+lassign [dict get $sw S1] strip1
+set strip_pitch [expr {$strip1 - $strip0}]
+lassign [dict get $sw G] - switch_gate_y
+set switch_gate_y [expr {-abs($switch_gate_y)}]
+set plate_gap 0.12
+# keep the plates 0.24 um clear of the gate via stack's Metal3 pad on the lower gate bus
+set plate_m2 [expr {-$switch_gate_y - 0.2 - 0.24}]
+set plate_half [expr {($switch_fingers - 1) * $strip_pitch / 2.0 + 0.13}]
+set plate_reach [expr {$plate_half - $strip_pitch / 2.0}]
+set contact_end [expr {$switch_w / $switch_fingers / 2.0 - 0.07}]
+
+load vco_coarse_switch
+set a_strips {}
+set b_strips {}
+for {set k 0} {$k <= $switch_fingers} {incr k} {
+    set x [expr {$strip0 + $k * $strip_pitch}]
+
+    # clear the generator's centre contact
+    box values [expr {$x - 0.13}] -0.3 [expr {$x + 0.13}] 0.3
+    erase ndc
+    erase m1
+    rect ndiff [expr {$x - 0.08}] -0.3 [expr {$x + 0.08}] 0.3
+
+    # contact the strip over its own half and stack one via column on it
+    # A Metal2 plate over the switch, or strip metal widened for two via columns, halves the
+    # via resistance but costs 0.09 to 0.13 of on/off ratio at fast_hot.
+    set side [expr {$k % 2 ? 1 : -1}]
+    if {$side < 0} { lappend a_strips $x } else { lappend b_strips $x }
+    rect ndc [expr {$x - 0.08}] [expr {-$side * $plate_gap}] [expr {$x + 0.08}] [expr {-$side * $contact_end}]
+    rect metal1 [expr {$x - 0.13}] [expr {-$side * $plate_gap}] [expr {$x + 0.13}] [expr {-$side * $contact_end}]
+    rect via1 [expr {$x - 0.1}] [expr {-$side * ($plate_gap + 0.05)}] [expr {$x + 0.1}] [expr {-$side * ($plate_m2 - 0.05)}]
+    rect metal2 [expr {$x - 0.1}] [expr {-$side * $plate_gap}] [expr {$x + 0.1}] [expr {-$side * $plate_m2}]
+    rect via2 [expr {$x - 0.1}] [expr {-$side * ($plate_gap + 0.05)}] [expr {$x + 0.1}] [expr {-$side * ($plate_m2 - 0.05)}]
+}
+
+# join each side's strips with a Metal3 plate
+foreach side {-1 1} {
+    set xc [expr {$side * $strip_pitch / 2.0}]
+    rect metal3 [expr {$xc - $plate_half}] [expr {-$side * $plate_gap}] [expr {$xc + $plate_half}] [expr {-$side * $plate_m2}]
+}
 puts "vco_coarse: devices generated"
 
 load vco_coarse
@@ -210,25 +278,31 @@ box values 0 0 0 0
 # make rows as tall as the switch, or as a MIM top plate and its TopMetal1 spacing
 set pitch [expr {max([edge $sw y2] - [edge $sw y1], [edge $cu y2] - [edge $cu y1] - 1.6 + 1.7)}]
 set pd_x [expr {[edge $sw x1] - [edge $pd x2]}]
-set pd_y [expr {[edge $sw y1] - [edge $pd y1]}]
+set row_edge [expr {$pitch / 2.0 - 0.5}]
+set pd_y [expr {-$row_edge - [edge $pd y1]}]
 set pu_x [expr {[edge $sw x1] - 0.3 - [edge $pu x2]}]
-set pu_y [expr {[edge $sw y2] - [edge $pu y2]}]
+set pu_y [expr {$row_edge - [edge $pu y2]}]
 set spine_x [expr {$pu_x + [edge $pu x1] - 0.9}]
 set cap_x [expr {$spine_x - 0.55 - 0.6 - [edge $cu x2]}]
 set vdd_x [expr {$pu_x + [ring $pu x1]}]
-set a_y 0.3
-set gate_y 2.2
-lassign [dict get $sw D0] strip0
-lassign [dict get $sw S1] strip1
-set strip_pitch [expr {$strip1 - $strip0}]
-set a_strips [list $strip1 [expr {$strip1 + 2 * $strip_pitch}]]
-set b_strips [list $strip0 [expr {$strip0 + 2 * $strip_pitch}] [expr {$strip0 + 4 * $strip_pitch}]]
-lassign [dict get $sw G] - switch_gate_y
-set switch_gate_y [expr {-abs($switch_gate_y)}]
+# run the upper gate line above the off rail, clear of the landings
+set gate_y 3.5
+
+# land each switch node's strap on TopMetal1 between the spine and the drive buses
+# The landing keeps 2 um from the outer drive bus. At 0.24 um its coupling to that bus cost
+# 0.08 of on/off ratio at fast_hot.
+set bus_edge 0
+dict for {bit x} $bus_x { set bus_edge [expr {max($bus_edge, abs($x))}] }
+set landing_top 1.6
+set landing_outer [expr {-$spine_x + 0.16}]
+set landing_inner [expr {$bus_edge + 2.5}]
+array vco_coarse_landing 3 6 [expr {$landing_outer - $landing_inner}] [expr {$landing_top - $plate_gap}]
+load vco_coarse
 
 # draw one switched unit, MIMs on both sides and the switch on the axis
 proc unit {y bit} {
-    global sw pd pu cu pd_x pd_y pu_x pu_y spine_x cap_x a_y gate_y a_strips b_strips bus_x voff_x switch_gate_y
+    global sw pd pu cu pd_x pd_y pu_x pu_y spine_x cap_x gate_y bus_x voff_x switch_gate_y
+    global plate_gap plate_m2 plate_reach landing_top landing_outer landing_inner
     place vco_coarse_switch 0 $y
     foreach side {-1 1} {
         set flip [expr {$side > 0}]
@@ -251,34 +325,26 @@ proc unit {y bit} {
         set ring_in [expr {$xd - $side * [ring $pd x2]}]
         rect metal1 $ring_in [expr {$yd - 0.08}] [expr {$side * [ring $sw x2]}] [expr {$yd + 0.08}]
 
-        # gather the switch node on its spine
-        if {$side < 0} {
-            set strips $a_strips
-            set ys [expr {$y + $a_y}]
-        } else {
-            set strips $b_strips
-            set ys [expr {$y - $a_y}]
-        }
-        set near [expr {$side * 10}]
-        foreach strip $strips {
-            stack $strip $ys 1 3
-            if {$side * $strip < $side * $near} { set near $strip }
-        }
-        hwire metal3 $near $xs $ys 0.2
+        # strap the switch node out to its spine, A above the centre line and B below
+        rect metal3 [expr {-$side * $plate_reach}] [expr {$y - $side * $plate_gap}] \
+            [expr {$side * $landing_outer}] [expr {$y - $side * $landing_top}]
         set dy [escape $pd D $xd $yd $flip $xs 1]
         set uy [escape $pu D $xu $yu $flip $xs 1]
         stack $xs $dy 2 3
         stack $xs $uy 2 3
         vwire metal3 $xs [expr {$dy - 0.2}] [expr {$uy + 0.2}] 0.32
 
-        # bring the MIM top plate down to the spine
-        rect metal6 [expr {$xc - $side * ([edge $cu x2] - 0.8)}] [expr {$y - 0.85}] $xs [expr {$y + 0.85}]
-        topvia $xs $y
-        stack $xs $y 3 5
+        # bring the MIM top plate down to the strap
+        set landing_y [expr {$y - $side * ($plate_gap + $landing_top) / 2.0}]
+        place vco_coarse_landing [expr {$side * ($landing_outer + $landing_inner) / 2.0}] $landing_y
+        rect metal6 [expr {$xc - $side * ([edge $cu x2] - 0.8)}] [expr {$y + $side * 0.85}] \
+            [expr {$side * $landing_inner}] [expr {$y - $side * ($landing_top + 0.4)}]
 
-        # join the pull-down, pull-up and switch gates on Metal4
-        stack $xd $yd 1 4 1
-        vwire metal4 $xd $yd [expr {$y + $gate_y}] 0.3
+        # join the pull-down gate to the switch gate's lower bus on Metal2
+        stack $xd $yd 1 2 1
+        hwire metal2 0 $xd [expr {$y + $switch_gate_y}] 0.29
+
+        # join the pull-up gate to the drive line on Metal4
         stack $xu $yu 1 4 1
         vwire metal4 $xu $yu [expr {$y + $gate_y}] 0.3
         hwire metal4 $xu 0 [expr {$y + $gate_y}] 0.3
@@ -290,11 +356,10 @@ proc unit {y bit} {
         hwire metal3 $ox 0 $oy 0.32
     }
 
-    # connect the switch gate to its drive bus and the off rail to its bus
-    set gx [expr {[lindex $a_strips 1] + 0.255}]
-    stack $gx [expr {$y + $switch_gate_y}] 2 4
-    vwire metal4 $gx [expr {$y + $switch_gate_y}] [expr {$y + $gate_y}] 0.3
+    # connect both gate lines to the drive bus and the off rail to its bus
+    # The lower line meets the bus below the switch, so no gate wire crosses the plates.
     set bx [dict get $bus_x $bit]
+    stack $bx [expr {$y + $switch_gate_y}] 2 5
     stack $bx [expr {$y + $gate_y}] 4 5
     lassign [at $pu S $pu_x [expr {$y + $pu_y}]] - oy
     stack $voff_x $oy 3 5
