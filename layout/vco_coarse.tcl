@@ -83,7 +83,7 @@ proc cuts {m length} {
 }
 
 # draw a cell of via arrays that fill w by h um, from Metal bot to Metal top
-proc array {name bot top w h} {
+proc via_array {name bot top w h} {
     load $name
     box values 0 0 0 0
     set nx {}
@@ -234,8 +234,8 @@ set strip_pitch [expr {$strip1 - $strip0}]
 lassign [dict get $sw G] - switch_gate_y
 set switch_gate_y [expr {-abs($switch_gate_y)}]
 set plate_gap 0.12
-# keep the plates 0.24 um clear of the gate via stack's Metal3 pad on the lower gate bus
-set plate_m2 [expr {-$switch_gate_y - 0.2 - 0.24}]
+# keep the plates 0.24 um clear of the drive via stack's Metal3 pad on the lower gate bus
+set plate_end [expr {-$switch_gate_y - 0.2 - 0.24}]
 set plate_half [expr {($switch_fingers - 1) * $strip_pitch / 2.0 + 0.13}]
 set plate_reach [expr {$plate_half - $strip_pitch / 2.0}]
 set contact_end [expr {$switch_w / $switch_fingers / 2.0 - 0.07}]
@@ -259,15 +259,15 @@ for {set k 0} {$k <= $switch_fingers} {incr k} {
     if {$side < 0} { lappend a_strips $x } else { lappend b_strips $x }
     rect ndc [expr {$x - 0.08}] [expr {-$side * $plate_gap}] [expr {$x + 0.08}] [expr {-$side * $contact_end}]
     rect metal1 [expr {$x - 0.13}] [expr {-$side * $plate_gap}] [expr {$x + 0.13}] [expr {-$side * $contact_end}]
-    rect via1 [expr {$x - 0.1}] [expr {-$side * ($plate_gap + 0.05)}] [expr {$x + 0.1}] [expr {-$side * ($plate_m2 - 0.05)}]
-    rect metal2 [expr {$x - 0.1}] [expr {-$side * $plate_gap}] [expr {$x + 0.1}] [expr {-$side * $plate_m2}]
-    rect via2 [expr {$x - 0.1}] [expr {-$side * ($plate_gap + 0.05)}] [expr {$x + 0.1}] [expr {-$side * ($plate_m2 - 0.05)}]
+    rect via1 [expr {$x - 0.1}] [expr {-$side * ($plate_gap + 0.05)}] [expr {$x + 0.1}] [expr {-$side * ($plate_end - 0.05)}]
+    rect metal2 [expr {$x - 0.1}] [expr {-$side * $plate_gap}] [expr {$x + 0.1}] [expr {-$side * $plate_end}]
+    rect via2 [expr {$x - 0.1}] [expr {-$side * ($plate_gap + 0.05)}] [expr {$x + 0.1}] [expr {-$side * ($plate_end - 0.05)}]
 }
 
 # join each side's strips with a Metal3 plate
 foreach side {-1 1} {
     set xc [expr {$side * $strip_pitch / 2.0}]
-    rect metal3 [expr {$xc - $plate_half}] [expr {-$side * $plate_gap}] [expr {$xc + $plate_half}] [expr {-$side * $plate_m2}]
+    rect metal3 [expr {$xc - $plate_half}] [expr {-$side * $plate_gap}] [expr {$xc + $plate_half}] [expr {-$side * $plate_end}]
 }
 puts "vco_coarse: devices generated"
 
@@ -278,31 +278,35 @@ box values 0 0 0 0
 # make rows as tall as the switch, or as a MIM top plate and its TopMetal1 spacing
 set pitch [expr {max([edge $sw y2] - [edge $sw y1], [edge $cu y2] - [edge $cu y1] - 1.6 + 1.7)}]
 set pd_x [expr {[edge $sw x1] - [edge $pd x2]}]
-set row_edge [expr {$pitch / 2.0 - 0.5}]
-set pd_y [expr {-$row_edge - [edge $pd y1]}]
 set pu_x [expr {[edge $sw x1] - 0.3 - [edge $pu x2]}]
-set pu_y [expr {$row_edge - [edge $pu y2]}]
 set spine_x [expr {$pu_x + [edge $pu x1] - 0.9}]
 set cap_x [expr {$spine_x - 0.55 - 0.6 - [edge $cu x2]}]
 set vdd_x [expr {$pu_x + [ring $pu x1]}]
+
+# keep the pull-down and pull-up at the row's edges, clear of the straps
+set row_edge [expr {$pitch / 2.0 - 0.5}]
+set pd_y [expr {-$row_edge - [edge $pd y1]}]
+set pu_y [expr {$row_edge - [edge $pu y2]}]
+
 # run the upper gate line above the off rail, clear of the landings
 set gate_y 3.5
 
 # land each switch node's strap on TopMetal1 between the spine and the drive buses
 # The landing keeps 2 um from the outer drive bus. At 0.24 um its coupling to that bus cost
-# 0.08 of on/off ratio at fast_hot.
+# 0.08 of on/off ratio at fast_hot. It stops 0.56 um below the pull-up's ring, since a fourth
+# row of cuts cost 0.02.
 set bus_edge 0
 dict for {bit x} $bus_x { set bus_edge [expr {max($bus_edge, abs($x))}] }
 set landing_top 1.6
 set landing_outer [expr {-$spine_x + 0.16}]
 set landing_inner [expr {$bus_edge + 2.5}]
-array vco_coarse_landing 3 6 [expr {$landing_outer - $landing_inner}] [expr {$landing_top - $plate_gap}]
+via_array vco_coarse_landing 3 6 [expr {$landing_outer - $landing_inner}] [expr {$landing_top - $plate_gap}]
 load vco_coarse
 
 # draw one switched unit, MIMs on both sides and the switch on the axis
 proc unit {y bit} {
     global sw pd pu cu pd_x pd_y pu_x pu_y spine_x cap_x gate_y bus_x voff_x switch_gate_y
-    global plate_gap plate_m2 plate_reach landing_top landing_outer landing_inner
+    global plate_gap plate_end plate_reach landing_top landing_outer landing_inner
     place vco_coarse_switch 0 $y
     foreach side {-1 1} {
         set flip [expr {$side > 0}]
