@@ -175,6 +175,34 @@ copy of today's schematic (7.8 um, next notes), tank_ac at typical reads Q 8.63 
 band 8 is 0.0051 against 0.0131. These Q figures hold the inductor's Q of 12 and the bench's
 stand-in for the core and buffers (1.6 kOhm).
 
+### The merge simulated a different extraction
+signoff's extraction writes pre_layout=0 on every MOS, because the kit's default of 1 adds 9 nm
+of gate overlap a side that stands in for contact coupling, which the extraction already holds.
+The merge accepted the parameter and dropped it, so every merged device took the default. It
+also wrote each device's fingers as one device with ng, and the kit's model divides its outer
+fringe capacitance by ng: ten 1 um fingers as one device with ng=10 held 22.7 fF of gate
+capacitance at 5 GHz, and the same ten as separate devices 26.3 fF (a ten-finger test deck at
+tt). The two errors pulled in opposite directions. The core's own bench at typical read a
+differential capacitance of 482.9 fF on the ng merge with pre_layout=0 kept, against 575.7 fF
+on Magic's per-finger netlist. The merge now keeps pre_layout (and fails on fingers of one
+device that disagree on it) and writes equal fingers as m copies of one finger, which simulate
+as the separate fingers to the last digit. `make merge-check`, part of CI, runs each drawn
+cell's own bench at typical on both netlists and fails on a figure more than 0.5% apart; every
+figure now agrees within 0.02%.
+
+| Merge | band 8, GHz (osc, typical) | lowest, GHz (tune) | highest, GHz (tune) | least overlap, % | Kvco ratio |
+|---|---|---|---|---|---|
+| ng, pre_layout dropped (as signed off before) | 4.899 | 4.360 | 5.658 | 46.6 | 1.643 |
+| m copies, pre_layout=0 kept, 0.79 nH | 4.966 | 4.403 | 5.735 | 39.5 | 1.618 |
+| the same, 0.81 nH | 4.903 | 4.348 | 5.661 | 39.5 | 1.617 |
+
+The tune figures are the extremes over typical, slow_cold and fast_hot (`signoff sim
+signoff/masvarel.toml osc tune` on the cells before the via arrays below). The true extraction
+holds 1.4% less capacitance than the double count, so the inductor went from 0.79 to 0.81 nH
+with its two loss resistors scaled to keep each Q at 24, which brings band 8 back to 4.90 GHz.
+Fewer fixed femtofarads give the larger band steps a larger share, so the least overlap fell
+from 46.6 to 39.5% at slow_cold. It stays above the specification's 30% and below the 50% goal.
+
 ### Extraction moved the range down by 8%
 The first extraction of the drawn core and arrays put band 0 at 5.04 GHz and band 15 at
 4.17 GHz at typical, against 5.47 and 4.37 GHz on the schematic (fingers merged, tune at both
@@ -235,7 +263,8 @@ The first circuit fault changed the coarse array's base capacitor in ip/vco_coar
 coarse array was drawn, every bench simulated its extraction, so a patch to its schematic could
 not move function_typical, and after the base pair went to 3.3 um the patch no longer applied.
 The fault is now a slip in a block that stays a netlist: the tank inductor typed as 0.97 nH in
-place of 0.79 nH, which puts band 8 at 4.41 GHz at typical (`signoff run`, faults).
+place of 0.79 nH, which put band 8 at 4.41 GHz at typical (`signoff run`, faults). With the
+0.81 nH inductor the slip is 0.91 nH in place of 0.81 nH.
 
 ### A block bench left behind
 No row runs bench/tank_ac.sp, so it kept the 1 nH inductor written into it, the coarse unit's
