@@ -534,7 +534,7 @@ set tail_hi [expr {max($t0, $t1)}]
 rect metal2 $nx_lo $tail_lo $nx_hi $tail_hi
 cuts via1 $nx_lo $tail_lo $nx_hi $tail_hi
 
-# straps joining each net's tracks on Metal3 and Metal4, mirrored about the differential axis
+# straps joining each net's tracks on Metal3, mirrored about the differential axis
 # Under a strap each gate track widens away from the active, to take a second row of Via2 cuts.
 set reach [expr {min(-$nx_lo, $nx_hi, -$px_lo, $px_hi) - $strap_w}]
 set per_side [expr {int(floor($reach / $strap_pitch + 0.5))}]
@@ -555,8 +555,6 @@ for {set k 0} {$k < $per_side} {incr k} {
         set s0 [expr {$x - $strap_w / 2.0}]
         set s1 [expr {$x + $strap_w / 2.0}]
         rect metal3 $s0 $strap_lo $s1 $strap_hi
-        rect metal4 $s0 $strap_lo $s1 $strap_hi
-        cuts via3 $s0 $strap_lo $s1 $strap_hi
         foreach {y row} $rows {
             foreach track [dict get $row tracks] {
                 lassign $track track_net t0 t1 x0 x1 outward
@@ -582,11 +580,14 @@ foreach net {LP LN} {
 }
 
 # each strap up to its own bus through a wider landing on Metal4 and Metal5
+# A Metal4 layer along the straps was left out: it took 0.01 mS off the loss for 12 fF more
+# between LP and LN.
 foreach {x net} $straps {
     lassign $bus($net) b0 b1
     set l0 [expr {$x - $land_w / 2.0}]
     set l1 [expr {$x + $land_w / 2.0}]
     rect metal4 $l0 $b0 $l1 $b1
+    cuts via3 [expr {$x - $strap_w / 2.0}] $b0 [expr {$x + $strap_w / 2.0}] $b1
     rect metal5 $l0 $b0 $l1 $b1
     cuts via4 $l0 $b0 $l1 $b1
     rect via5 $l0 [expr {$b0 + 0.32}] $l1 [expr {$b1 - 0.32}]
