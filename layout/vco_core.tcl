@@ -424,8 +424,9 @@ set well_edge [expr {$px_hi + 0.4}]
 rect nwell [expr {$px_lo - 0.4}] $well_lo $well_edge $well_hi
 
 # n+ ring on VDD around the PMOS well, in a well of its own
-# The ring is on VDD, not NWB: NWB is held by a sub-microamp diode, so electrons the ring
-# collects from the substrate would otherwise pull the pair's well further into forward bias.
+# The ring is on VDD, not NWB. NWB is held by a sub-microamp diode, and substrate electrons
+# collected on it would pull the pair's well further into forward bias, so the ring takes them
+# to VDD.
 set guard_x0 [expr {$px_lo - 0.4 - $well_gap - $guard_w}]
 set guard_x1 [expr {$well_edge + $well_gap + $guard_w}]
 set guard_hi [expr {max($well_hi + $well_gap + $guard_w, \
@@ -580,8 +581,8 @@ foreach net {LP LN} {
 }
 
 # each strap up to its own bus through a wider landing on Metal4 and Metal5
-# A Metal4 layer along the straps was left out: it took 0.01 mS off the loss for 12 fF more
-# between LP and LN.
+# Metal4 runs only at the landings, because along the straps it took 0.01 mS off the wiring
+# loss for 12 fF more between LP and LN.
 foreach {x net} $straps {
     lassign $bus($net) b0 b1
     set l0 [expr {$x - $land_w / 2.0}]
