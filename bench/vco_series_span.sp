@@ -1,4 +1,4 @@
-Series array capacitance span over the control range
+Series array capacitance span and side skew
 .include ../ip/vco_series.sp
 
 * set the supply, and drive the band bits through kit buffers on their own supply
@@ -63,5 +63,72 @@ let span_ratio = span_b15_ff/span_b0_ff
 echo "span_b0_ff = $&span_b0_ff"
 echo "span_b15_ff = $&span_b15_ff"
 echo "span_ratio = $&span_ratio"
+
+* print the array's own change per band, averaged over the control range
+let series_step_ff = ((cap[2] + cap[3]) - (cap[0] + cap[1]))*1e15/(2*15)
+echo "series_step_ff = $&series_step_ff"
+
+* measure each side to ground at CTRL 0.6 V, the other side held at the common mode
+alter VCTRL dc = 0.6
+alter VSP acphase = 0
+alter VSN acphase = 0
+let skew_pct = -1
+let skew_band = -1
+let c_lp_ff = 0
+let c_ln_ff = 0
+let clp = 0
+let cln = 0
+foreach b3 0 1
+  foreach b2 0 1
+    foreach b1 0 1
+      foreach b0 0 1
+        let level = $b0*vsup
+        alter VB0 dc = $&level
+        let level = $b1*vsup
+        alter VB1 dc = $&level
+        let level = $b2*vsup
+        alter VB2 dc = $&level
+        let level = $b3*vsup
+        alter VB3 dc = $&level
+        alter VSP acmag = 1
+        alter VSN acmag = 0
+        ac lin 1 5e9 5e9
+        let {$keep}.clp = imag(-i(VSP))*1e15/(2*pi*5e9)
+        setplot $keep
+        alter VSP acmag = 0
+        alter VSN acmag = 1
+        ac lin 1 5e9 5e9
+        let {$keep}.cln = imag(-i(VSN))*1e15/(2*pi*5e9)
+        setplot $keep
+
+        * keep the band where the two sides differ most
+        let band = 8*$b3 + 4*$b2 + 2*$b1 + $b0
+        let skew = 200*abs(clp - cln)/(clp + cln)
+        if band eq 0
+          let c_lp_b0_ff = clp
+          let c_ln_b0_ff = cln
+        end
+        if band eq 15
+          let c_lp_b15_ff = clp
+          let c_ln_b15_ff = cln
+        end
+        if skew gt skew_pct
+          let skew_pct = skew
+          let skew_band = band
+          let c_lp_ff = clp
+          let c_ln_ff = cln
+        end
+      end
+    end
+  end
+end
+echo "c_lp_b0_ff = $&c_lp_b0_ff"
+echo "c_ln_b0_ff = $&c_ln_b0_ff"
+echo "c_lp_b15_ff = $&c_lp_b15_ff"
+echo "c_ln_b15_ff = $&c_ln_b15_ff"
+echo "c_lp_ff = $&c_lp_ff"
+echo "c_ln_ff = $&c_ln_ff"
+echo "skew_band = $&skew_band"
+echo "skew_pct = $&skew_pct"
 .endc
 .end
