@@ -35,6 +35,10 @@ set var_pitch 2.45
 
 puts "drawing vco_series"
 
+# remove the last GDS first
+# Magic exits 0 after an error in this script, so a stale GDS would otherwise pass for a new one.
+file delete -force build/layout/vco_series.gds
+
 # skip Magic's own checks; the kit's KLayout deck signs off
 drc off
 
@@ -253,7 +257,7 @@ proc varactor {} {
     set rows_x [expr {$tap + $bar + 0.45}]
     set row_end [expr {$rows_x + $row_w}]
     set spine_x [expr {$row_end + 0.3}]
-    set bar_r [expr {$spine_x + 1.3}]
+    set bar_r [expr {$spine_x + 1.8}]
     set width [expr {$bar_r + $bar + 0.5 + $ring}]
     set row_c [expr {$rly1 - $ry1}]
     set row_g [expr {$rly2 - $ry1}]
@@ -275,7 +279,7 @@ proc varactor {} {
         # strap the gate bar on metal2 out to the spine, XP
         rect metal1 [expr {$rows_x + 0.15}] [expr {$yg - 0.08}] [expr {$row_end - 0.15}] [expr {$yg + 0.12}]
         vias 1 2 $xc [expr {$yg + 0.02}] $ncuts 1
-        rect metal2 [expr {$rows_x + 0.15}] [expr {$yg - 0.125}] [expr {$spine_x + 1.0}] [expr {$yg + 0.165}]
+        rect metal2 [expr {$rows_x + 0.15}] [expr {$yg - 0.125}] [expr {$spine_x + 1.5}] [expr {$yg + 0.165}]
 
         # drop the source and drain stripes to the strip below, CTRL
         set ystrip [expr {$yg + $strip_gap - $var_pitch}]
@@ -303,12 +307,18 @@ proc varactor {} {
     set var_plane_y2 [expr {$top_strip + 0.3}]
     foreach x $columns { rect metal4 [expr {$x - 0.75}] 0 [expr {$x + 0.75}] $var_plane_y2 }
 
+    # collect the strips' left ends at the left bar too
+    set xl [expr {$tap + $bar / 2.0}]
+    set nbar [expr {int(($top_strip - $tap + 0.1) / 0.48)}]
+    vias 1 4 $xl [expr {($tap + $top_strip + 0.3) / 2.0}] 1 $nbar
+    rect metal4 [expr {$xl - 0.3}] 0 [expr {$xl + 0.3}] $var_plane_y2
+
     # join the gate straps on a spine with a via2 column to metal3, XP
     set var_spine_y1 [expr {$y0 + $row_g - 0.125}]
     set var_spine_y2 [expr {$y0 + ($var_rows - 1) * $var_pitch + $row_g + 0.165}]
-    rect metal2 $spine_x $var_spine_y1 [expr {$spine_x + 1.0}] $var_spine_y2
+    rect metal2 $spine_x $var_spine_y1 [expr {$spine_x + 1.5}] $var_spine_y2
     set nspine [expr {int(($var_spine_y2 - $var_spine_y1 - 0.2 + 0.29) / 0.48)}]
-    vias 2 4 [expr {$spine_x + 0.5}] [expr {($var_spine_y1 + $var_spine_y2) / 2.0}] 2 $nspine
+    vias 2 4 [expr {$spine_x + 0.75}] [expr {($var_spine_y1 + $var_spine_y2) / 2.0}] 3 $nspine
 
     # close the isolation with an n-well ring on the buried layer, VDD
     set nt [expr {$ring / 2.0}]
@@ -506,7 +516,7 @@ set bit0_row [lsearch $column_bits 0]
 proc side {} {
     global channel line_y voff_y ctrl_y1 ctrl_y2 x_col units y_top column_bits unit_pitch bus_pitch ys
     global var_block_w var_block_h var_spine_x var_spine_y1 var_spine_y2 var_rows_x var_plane_x2 var_plane_y2
-    global base_side hold_box hold_lab x_bus2 x_tap x_m5 x_voff x_ntap x_dbus base_lp_y
+    global base_side hold_box hold_lab x_bus1 x_bus2 x_tap x_m5 x_voff x_ntap x_dbus base_lp_y
     edit vco_series_side
 
     # stack the units
@@ -535,13 +545,13 @@ proc side {} {
 
     # take the top plate to the X bus through a stack in every unit's middle band, XP
     # The bands between them carry the bottom plate's LP straps on metal5.
-    set xs [expr {$xb + $base_side + 0.21 + 1.6}]
+    set xs [expr {$xb + $base_side + 0.21 + 2.1}]
     for {set i 0} {$i < $units} {incr i} {
         set y [expr {$channel + $i * $unit_pitch + $ys}]
         if {$y - 1.5 > $yb && $y + 1.5 < $yb2} {
-            vias 3 6 $xs $y {7 7 3} {5 5 3}
-            rect metal6 $xcap [expr {$y - 1.47}] [expr {$xs + 1.47}] [expr {$y + 1.47}]
-            rect metal3 [expr {$xs - 1.6}] [expr {$y - 1.06}] [expr {$x_col + $x_bus2}] [expr {$y + 1.06}]
+            vias 2 6 $xs $y {9 9 9 4} {5 5 5 3}
+            rect metal6 $xcap [expr {$y - 1.47}] [expr {$xs + 1.89}] [expr {$y + 1.47}]
+            rect metal3 [expr {$xs - 2.1}] [expr {$y - 1.06}] [expr {$x_col + $x_bus2}] [expr {$y + 1.06}]
             set y_base2 [expr {$y + 1.06}]
         }
     }
@@ -550,6 +560,7 @@ proc side {} {
     # The two sit 10 um apart, and the bus alone would add about 0.5 Ohm in series with both.
     rect metal3 [expr {$var_spine_x + 0.15}] $y_spine1 [expr {$x_col + $x_bus2}] $y_base2
     rect metal4 [expr {$var_spine_x + 0.15}] $y_spine1 [expr {$x_col + $x_bus2}] $y_base2
+    rect metal2 [expr {$var_spine_x + 0.15}] $y_spine1 [expr {$x_col + $x_bus1 + 1.75}] $y_base2
 
     # join the bottom plate to the unit column at every unit edge it spans, LP
     set base_lp_y {}
