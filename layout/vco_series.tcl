@@ -556,7 +556,7 @@ proc side {} {
         }
     }
 
-    # join the base cap's stacks to the varactor's spine on metal3 and metal4, XP
+    # join the base cap's stacks to the varactor's spine on metal2 to metal4, XP
     # The two sit 10 um apart, and the bus alone would add about 0.5 Ohm in series with both.
     rect metal3 [expr {$var_spine_x + 0.15}] $y_spine1 [expr {$x_col + $x_bus2}] $y_base2
     rect metal4 [expr {$var_spine_x + 0.15}] $y_spine1 [expr {$x_col + $x_bus2}] $y_base2
