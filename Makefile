@@ -3,7 +3,7 @@
 CONFIG := signoff/masvarel.toml
 PYTHON ?= python3
 
-.PHONY: setup cosim osc search test signoff tune startup trim layout extracted merge-check crossings schematic mismatch datasheet clean
+.PHONY: setup cosim osc search test signoff tune startup trim layout extracted merge-check rf-loss crossings schematic mismatch datasheet clean
 
 DRAWN := vco_core vco_coarse vco_series
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -37,6 +37,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
+	rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
@@ -75,6 +76,12 @@ schematic: setup
 # (signoff run draws them at typical only)
 mismatch: setup layout extracted cosim
 	signoff sim $(CONFIG) tune --samples 6 --corner slow_cold,fast_hot --out build/mismatch
+
+# osc and startup with the drawn RF paths' wiring resistance in a copy of the extracted cells,
+# at typical and slow_cold, outside CI (bench/rf_paths.txt holds the resistances)
+rf-loss: setup layout extracted cosim
+	signoff sim $(CONFIG) osc startup --corner typical,slow_cold --out build/rf-loss/base
+	$(PYTHON) python/masvarel/rf_loss.py build/rf-loss/base bench/rf_paths.txt build/rf-loss/wired
 
 # the whole band search with the transistor VCO at typical, outside CI (about 2 h of one core)
 search: setup layout extracted cosim

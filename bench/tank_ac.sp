@@ -11,7 +11,7 @@ VB2 b2 0 0
 VB3 b3 0 0
 VCTRL ctrl 0 0.2
 
-* the tank inductor, 0.81 nH with Q = 12
+* the tank inductor, 0.776 nH with Q = 12
 XIND lp ln 0 inductor
 
 * load with a stand-in for core and buffers

@@ -13,17 +13,21 @@ def test_terminals_go_through_resistors():
     rules = rf_loss.read_rules(CASES / "rf_rules.txt")
     text, added = rf_loss.rewrite((CASES / "rf_cells.spice").read_text(), rules)
     lines = text.splitlines()
-    assert added == 3
+    assert added == 5
 
-    # each MIM's switch-side plate moves to an inner node behind its resistor, the tank side stays
+    # each MIM's switch-side plate moves to an inner node behind its resistor, the tank side
+    # goes behind the shared LP column
     assert "Rrf1 A A_rf1 3.4" in lines
-    assert "X0 A_rf1 LP cap_cmim w=7.8u l=7.8u" in lines
+    assert "X0 A_rf1 LP_rf5 cap_cmim w=7.8u l=7.8u" in lines
     assert "Rrf2 B B_rf2 3.4" in lines
     assert "X1 B_rf2 LN cap_cmim w=7.8u l=7.8u" in lines
+    assert "Rrf5 LP LP_rf5 0.1" in lines
+    assert ".subckt unit LP LN ON VSS" in lines
 
-    # the switch keeps its channel nets and gets its gate resistor, the other cell is untouched
+    # the switch gets both its gate and its drain resistors, and the other cell is untouched
     assert "Rrf3 ON ON_rf3 50" in lines
-    assert any(line.startswith("XM0 A ON_rf3 B VSS sg13_lv_nmos") and "m=5" in line for line in lines)
+    assert "Rrf4 A A_rf4 2.5" in lines
+    assert any(line.startswith("XM0 A_rf4 ON_rf3 B VSS sg13_lv_nmos") and "m=5" in line for line in lines)
     assert "X0 LP LN cap_cmim w=3u l=3u" in lines
     assert "Cw0 A B 1f" in lines
 

@@ -55,8 +55,9 @@ def _split(words):
 
 
 def rewrite(text, rules):
-    # route each matched terminal through a resistor to its net
+    # route each matched device terminal through a resistor to its net
     lines, cell, added, found = [], None, 0, {rule: 0 for rule in rules}
+    devices = [rule for rule in rules if rule.model != "port"]
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
@@ -65,7 +66,7 @@ def rewrite(text, rules):
             cell = None
         elif words and words[0][0] in "Xx" and cell is not None:
             terminals, model = _split(words)
-            for rule in rules:
+            for rule in devices:
                 if rule.cell != cell or rule.model != model or rule.terminal >= len(terminals):
                     continue
                 net = terminals[rule.terminal]
@@ -76,9 +77,35 @@ def rewrite(text, rules):
                 inner = f"{net}_rf{added}"
                 words[1 + rule.terminal] = inner
                 lines.append(f"Rrf{added} {net} {inner} {rule.ohms:g}")
-                break
             line = " ".join(words)
         lines.append(line)
+
+    # put a shared strap between a cell's port and everything inside that touches it
+    for rule in (rule for rule in rules if rule.model == "port"):
+        inside, cell = False, None
+        added += 1
+        inner = f"{rule.net}_rf{added}"
+        for index, line in enumerate(lines):
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                inside = words[1] == rule.cell
+                if inside and rule.net not in words[2:]:
+                    raise RuleError(f"cell {rule.cell} has no port {rule.net}")
+                found[rule] += inside
+                continue
+            if words and words[0].lower() == ".ends":
+                if inside:
+                    lines[index] = f"Rrf{added} {rule.net} {inner} {rule.ohms:g}\n{line}"
+                inside = False
+                continue
+            if not inside or not words or words[0][0] not in "XxCcRr":
+                continue
+            if words[0][0] in "Xx":
+                count = len(_split(words)[0])
+            else:
+                count = 2
+            words[1:1 + count] = [inner if net == rule.net else net for net in words[1:1 + count]]
+            lines[index] = " ".join(words)
     for rule, count in found.items():
         if count != rule.count:
             raise RuleError(f"rule for {rule.path} matched {count} devices, not {rule.count}")

@@ -264,7 +264,7 @@ coarse array was drawn, every bench simulated its extraction, so a patch to its 
 not move function_typical, and after the base pair went to 3.3 um the patch no longer applied.
 The fault is now a slip in a block that stays a netlist: the tank inductor typed as 0.97 nH in
 place of 0.79 nH, which put band 8 at 4.41 GHz at typical (`signoff run`, faults). With the
-0.81 nH inductor the slip is 0.91 nH in place of 0.81 nH.
+0.776 nH inductor the slip is 0.876 nH in place of 0.776 nH.
 
 ### A block bench left behind
 No row runs bench/tank_ac.sp, so it kept the 1 nH inductor written into it, the coarse unit's
