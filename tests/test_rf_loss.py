@@ -13,15 +13,20 @@ def test_terminals_go_through_resistors():
     rules = rf_loss.read_rules(CASES / "rf_rules.txt")
     text, added = rf_loss.rewrite((CASES / "rf_cells.spice").read_text(), rules)
     lines = text.splitlines()
-    assert added == 5
+    assert added == 6
 
     # each MIM's switch-side plate moves to an inner node behind its resistor, the tank side
     # goes behind the shared LP column
     assert "Rrf1 A A_rf1 3.4" in lines
     assert "X0 A_rf1 LP_rf5 cap_cmim w=7.8u l=7.8u" in lines
     assert "Rrf2 B B_rf2 3.4" in lines
-    assert "X1 B_rf2 LN cap_cmim w=7.8u l=7.8u" in lines
+    assert "X1 B_rf2 LN_rf6 cap_cmim w=7.8u l=7.8u" in lines
     assert "Rrf5 LP LP_rf5 0.1" in lines
+    assert "Rrf6 LN LN_rf6 0.1" in lines
+
+    # both straps close the unit cell, and every cell still has its own .ends
+    ends = [index for index, line in enumerate(lines) if line.startswith(".ends")]
+    assert len(ends) == 2 and lines[ends[0] - 2:ends[0]] == ["Rrf5 LP LP_rf5 0.1", "Rrf6 LN LN_rf6 0.1"]
     assert ".subckt unit LP LN ON VSS" in lines
 
     # the switch gets both its gate and its drain resistors, and the other cell is untouched

@@ -82,30 +82,26 @@ def rewrite(text, rules):
 
     # put a shared strap between a cell's port and everything inside that touches it
     for rule in (rule for rule in rules if rule.model == "port"):
-        inside, cell = False, None
         added += 1
         inner = f"{rule.net}_rf{added}"
-        for index, line in enumerate(lines):
+        inside, result = False, []
+        for line in lines:
             words = line.split()
             if words and words[0].lower() == ".subckt":
                 inside = words[1] == rule.cell
                 if inside and rule.net not in words[2:]:
                     raise RuleError(f"cell {rule.cell} has no port {rule.net}")
                 found[rule] += inside
-                continue
-            if words and words[0].lower() == ".ends":
+            elif words and words[0].lower() == ".ends":
                 if inside:
-                    lines[index] = f"Rrf{added} {rule.net} {inner} {rule.ohms:g}\n{line}"
+                    result.append(f"Rrf{added} {rule.net} {inner} {rule.ohms:g}")
                 inside = False
-                continue
-            if not inside or not words or words[0][0] not in "XxCcRr":
-                continue
-            if words[0][0] in "Xx":
-                count = len(_split(words)[0])
-            else:
-                count = 2
-            words[1:1 + count] = [inner if net == rule.net else net for net in words[1:1 + count]]
-            lines[index] = " ".join(words)
+            elif inside and words and words[0][0] in "XxCcRr":
+                count = len(_split(words)[0]) if words[0][0] in "Xx" else 2
+                words[1:1 + count] = [inner if net == rule.net else net for net in words[1:1 + count]]
+                line = " ".join(words)
+            result.append(line)
+        lines = result
     for rule, count in found.items():
         if count != rule.count:
             raise RuleError(f"rule for {rule.path} matched {count} devices, not {rule.count}")

@@ -203,6 +203,89 @@ with its two loss resistors scaled to keep each Q at 24, which brings band 8 bac
 Fewer fixed femtofarads give the larger band steps a larger share, so the least overlap fell
 from 46.6 to 39.5% at slow_cold. It stays above the specification's 30% and below the 50% goal.
 
+### RF paths drawn for low resistance
+Extraction here is capacitance only, so the drawn wiring in series with the tank capacitors is
+not simulated. Counted by hand from the first layouts, each coarse unit had about 71 Ohm of
+wiring beside its 26 Ohm switch (single via cuts at 9 Ohm each, a 0.2 um Metal3 strap and
+contacts on a fifth of each finger), the series array 20 to 27 Ohm on its base and gate paths,
+and the core 1.41 mS of loss at 4.9 GHz in its single Via1 drains and thin straps (an RC
+extraction of a copy). The three layouts now draw every RF path with via arrays from the kit's
+generator (sg13g2::via_draw), wide straps and full contact rows:
+
+- Coarse unit: five 4.8 um fingers with A's contacts on the upper half of its strips and B's on
+  the lower half, five-cut Via1 and Via2 columns on every strip, a 1.48 um Metal3 strap, and
+  Via3, Via4 and TopVia1 arrays under a 2.85 um TopMetal1 strap to the MIM. Full-length
+  contacts side by side cost 0.17 to 0.32 of on/off ratio at fast_hot for 0.1 to 0.26 Ohm,
+  because they couple A to B. coarse_on_off reads 4.40, 4.86 and 4.11 at typical, slow_cold
+  and fast_hot (4.49, 4.96 and 4.19 before).
+- Series array: 15-cut stacks on each unit, nine Via1 and Via2 on each switch's X side into a
+  2.25 um X bus, four 45-cut stacks on each base capacitor, 46 Via1 on every varactor gate bar
+  and a 159-cut Via2 spine. X gains about 37 fF to AC ground, so series_span fell from 71.8 to
+  70.1 fF at typical.
+- Core: 2 um Metal3 straps with ten Via2 cuts at every crossing, two Via1 cuts a drain, and
+  7 um TopMetal1 buses for LP and LN reached through Via3, Via4 and TopVia1 arrays. The core
+  gained 48 fF of differential capacitance (623 fF at typical), and each further option tried
+  (Metal4 along the straps, wider gate tracks, a second poly contact) cost more in tank loss
+  through the added capacitance than it saved.
+
+The varactors' isolated p-well was tapped only at its ring. A CTRL p+ strip now runs under and
+over every varactor row (11 strips), so the well current crosses 0.35 to 0.80 um of well, and
+five Metal4 columns collect the strips onto a 3 um CTRL rail. The series cell's own
+configuration signs off all of it (DRC with the kit's latch-up rules, LVS, both rows).
+
+### RF path resistance
+Each path's residual series resistance is counted from the drawn geometry with the kit's
+figures (9 Ohm a Via1 to Via4 cut, 2.2 Ohm a TopVia1, 17 Ohm a diffusion contact, 15 Ohm a
+poly contact, 110, 88 and 18 mOhm a square for Metal1, Metal2 to Metal5 and TopMetal1, 3 kOhm a
+square of isolated p-well). A resistance R in series with a capacitance C at the tank adds a
+parallel conductance of (2 pi f C)^2 R. The shares are of 4.7 mS, the tank's loss at band 8 at
+typical (Rp 213 Ohm, model bench), at 4.9 GHz unless a column says otherwise.
+
+| Path | R, Ohm | band 0, mS | band 15, mS | band 15, % |
+|---|---|---|---|---|
+| coarse unit, MIM to switch diffusion, a side | 3.4 | 0.011 (all off) | 0.209 (15 on) | 4.4 |
+| coarse Metal5 tank columns, a side, centre tap | 0.11 | small | 0.10 | 2.2 |
+| coarse base pair | 2.7 | 0.0015 | 0.0015 | 0.03 |
+| coarse switch channel (a device, not wiring) | 26 | | 0.80 | 17 |
+| series unit, MIM to X bus | 8.9 | 0.001 | 0.007 | 0.14 |
+| series base capacitor | 0.36 | 0.028 | 0.020 | 0.43 |
+| varactor gate feed | 0.29 | 0.018 | 0.026 | 0.56 |
+| CTRL strips to the rail, and the rail | 0.40 | 0.026 | 0.038 | 0.82 |
+| core buses, straps, drain and gate contacts | 0.08 shared, 0.14 to 0.61 a device | 0.130 (5.56 GHz) | 0.087 (4.43 GHz) | 1.9 |
+| wiring in all | | 0.21 | 0.49 | 10.4 |
+| varactor well, under the gate to the CTRL strips | 5.4 | 0.34 | 0.49 | 10.4 |
+
+All wiring together is 4.5% of the tank's loss at band 0 and 10.4% at band 15, against the 5%
+aimed at, and the varactor well adds as much again at band 15 even with a tap strip beside every
+row. The coarse units and their tank columns are most of the wiring, and their cost is the
+on/off ratio, since every extra contact and via column couples A to B (the list above). The
+well's 5.4 Ohm is set by the 0.88 um finger pitch and the 3 kOhm a square well. The wiring
+aim is not met, and neither figure is simulated by any row.
+
+bench/rf_paths.txt puts these resistances, lumped for each merged device, into a copy of the
+extracted cells, and `make rf-loss` runs osc and startup on that copy at typical and slow_cold
+(python/masvarel/rf_loss.py). RF_LOSS_RESULTS
+
+### Mirror symmetry of the drawn cells
+The coarse switch had four fingers, so A (the LP side) held the two inner diffusion strips and
+B both outer ones, 4.56 against 6.36 um2, and the coarse array's LP and LN capacitances to
+ground differed by 7.2, 8.0 and 6.7% at typical, slow_cold and fast_hot with every unit off.
+With five fingers each side holds one outer strip (5.28 um2 each) and the skew is 0.29, 0.31 and
+0.30% (coarse_skew, at most 1%). The core's NMOS pair is common-centroid (ABBA in the left half,
+BAAB in the right, dummies at both ends) inside a closed p+ ring on VSS, and an n+ ring on VDD
+in its own n-well surrounds the PMOS well, which sits on NWB. The ring is on VDD, not NWB,
+because NWB is held only by a sub-microamp diode, and carriers collected there would push the
+pair's well further into forward bias. The core's LP and LN buses lie over different PMOS rows,
+so its capacitances differ by 0.36% (core_skew, within 0.7%), where the earlier layout read
+0.006%. The series array reads 4e-6% (series_skew, at most 0.1%). A capacitance-only
+extraction cannot show what the common centroid buys against process gradients, so these rows
+guard the mirror image only.
+
+### A stale GDS passed as a new one
+Magic exits with 0 after an error in a layout script, so a broken script left the previous GDS
+in place and `make layout` passed on it. The Makefile now removes the GDS before Magic runs,
+and the rule's size test fails when nothing is written.
+
 ### Extraction moved the range down by 8%
 The first extraction of the drawn core and arrays put band 0 at 5.04 GHz and band 15 at
 4.17 GHz at typical, against 5.47 and 4.37 GHz on the schematic (fingers merged, tune at both
