@@ -3,7 +3,8 @@ Design review
 
 The plan's review worked concrete cases through the plan by hand before design work began
 (R1 to R9), and a second reading of the plan added cases S1 to S4. Neither was simulated.
-A second review of the first circuit at conditions outside its corners added R10 to R18.
+A second review of the first circuit at conditions outside its corners added R10 to R18, and a
+review of the signed-off layouts and their extraction added R19 to R24.
 Each case was then run here on the shortest bench that shows it, the model's and the control
 logic's once those parts were built. The table keeps each
 finding with its failing case, its severity, the fix taken (or the reason for none) and the
@@ -41,7 +42,7 @@ test or run that now covers it. Every run named here is part of
      - osc, tune and trim print the drift of V(X) over the read window (``x_drift_mv``);
        every frequency reading fails unless its last two 10-period windows agree within
        1 MHz; the startup bench changes band from 0 to 15 while running and prints
-       ``x_settle_ns`` (11.1 ns at slow_cold on the extracted cells, in the last whole run).
+       ``x_settle_ns`` (11.1 ns at slow_cold on the extracted cells, CI run of commit CI_COMMIT).
    * - R3
      - band 8, typical: the summed losses give Q of 8.7, so 0.6 V needs tail code 6 of 7 and
        the trim cannot cover a low Rp.
@@ -49,7 +50,8 @@ test or run that now covers it. Every run named here is part of
      - Pull devices are long and narrow (at least 150 kOhm), the core L is 0.3 um (NMOS) and
        0.2 um (PMOS), and the tail unit was set from the first AC tank run.
      - The model bench reads the tank's loss from AC runs in every band at both ends of CTRL
-       and prints Q and Rp at the trimmed codes (Q 8.7, Rp 213 Ohm at each corner, below the
+       and prints Q and Rp at the trimmed codes (Q 8.62, 8.87 and 8.71 and Rp 208, 214 and
+       210 Ohm at typical, slow_cold and fast_hot in the CI run of commit CI_COMMIT, below the
        plan's 9.1 and 280 Ohm, as the design notes record); the trim bench prints the chosen
        tail code at every corner.
    * - R4
@@ -86,8 +88,12 @@ test or run that now covers it. Every run named here is part of
      - slow_cold, band 0, CTRL 1.0 V: flat band near -0.99 V leaves the varactor barely out
        of depletion, and about 10% of the fine range is lost.
      - medium
-     - The C-V was measured at all three corners before the series array was sized.
-     - bench/varactor_cv.sp at every corner; band_overlap at slow_cold in the tune bench.
+     - The series array was sized on bench/varactor_cv.sp. Its run on the schematic at the
+       three corners (``signoff sim signoff/masvarel.toml varactor_cv --schematic``, commit
+       CI_COMMIT) reads 351 to 875, 340 to 807 and 363 to 930 fF over CTRL 0.2 to 1.0 V at
+       typical, slow_cold and fast_hot: slow_cold keeps a ratio of 2.38 against 2.49.
+     - band_overlap at slow_cold in the tune bench (``signoff run``); varactor_cv is outside
+       CI and was last run as stated in the fix.
    * - R8
      - fast_hot, band 0: off switch terminals follow the tank through the MIMs and reach
        1.56 V gate to drain against the kit's 1.5 V.
@@ -196,7 +202,10 @@ test or run that now covers it. Every run named here is part of
      - osc at every corner in ``signoff run`` (band 0 and tail code 7, then band 8 and tail
        code 4, both loaded by the logic); the flow bench times clk_ref at 100 MHz and FDIV at
        180 MHz at the slow and fast corners; ``make search`` runs the whole search with the
-       transistor VCO at typical, outside CI (the datasheet records its window and result).
+       transistor VCO at typical, outside CI. Its one finished run was on the previous tail
+       (band 8 at 4.904 GHz, a hit); its run on the present tail stopped at the bench's
+       150-minute time-out with 1.9 of 2.45 us done, and it has not been run on the present
+       extraction.
    * - R17
      - CI passes 30 minutes once extraction, the model bench and its fault join.
      - high
@@ -214,6 +223,65 @@ test or run that now covers it. Every run named here is part of
      - coverage kept only 37 MHz at ss, 1.08 V, -40 C, bcs, before extraction lowered the
        top end.
      - high
-     - Coarse unit 7.8 um, series base capacitor 21 um, inductor 0.79 nH, set on the
+     - Coarse unit 7.8 um, series base capacitor 21 um, inductor 0.79 nH (0.776 nH since R19), set on the
        extracted netlists (design notes, Extraction moved the range down by 8%).
      - tune at the three corners and at the crossings (``make crossings``).
+   * - R19
+     - osc, typical: the finger merge dropped the extraction's pre_layout=0, and its ng
+       devices take a fringe capacitance divided by ng, so the benches simulated another
+       netlist than the drawn one (band 8 at 5.201 GHz and a Kvco ratio of 1.822 at slow_cold
+       with pre_layout kept on the ng merge).
+     - high
+     - The merge keeps pre_layout, fails on fingers that disagree on it, and writes equal
+       fingers as m copies of one finger, which simulate as Magic's separate fingers. The
+       inductor went to 0.776 nH on the true extraction (design notes, The merge simulated a
+       different extraction).
+     - tests/test_merge.py (fails on the old merge); ``make merge-check`` in CI, each drawn
+       cell's own bench on the per-finger and merged netlists within 0.5%; every row of
+       ``signoff run`` on the merged netlists, and ``make crossings``.
+   * - R20
+     - every RF path drawn with single via cuts, thin straps and sparse contacts, which a
+       capacitance extraction cannot see.
+     - high
+     - Via arrays from the kit's generator, wide straps and full contact rows in all three
+       cells. All wiring is counted at 4.5% of the tank's loss at band 0 and 10.4% at band 15,
+       over the 5% aimed at, mostly the coarse units and their tank columns, whose contacts
+       and vias cost on/off ratio (design notes, RF path resistance). Open as a miss of the
+       aim.
+     - The resistance table in the design notes; ``make rf-loss`` (outside CI) runs osc and
+       startup at typical and slow_cold on a copy of the extraction with those resistances.
+   * - R21
+     - slow_cold, band 15: about 100 Ohm of isolated p-well in series with each varactor
+       keeps the oscillator from starting.
+     - high
+     - A CTRL p-tap strip under and over every varactor row (11 strips), collected by Metal4
+       columns onto a 3 um CTRL rail: 5.4 Ohm of well for each varactor, counted by hand,
+       which still takes 10.4% of the tank's loss at band 15.
+     - As R20: the well resistance is one of the rules of ``make rf-loss``.
+   * - R22
+     - the coarse switches give LP the two inner strips and LN both outer ones (7.2 to 8.0%
+       skew with every unit off); the core's NMOS pair has centroids one unit apart and no
+       guard ring around a well that is forward-biased on purpose.
+     - medium
+     - Five-finger coarse switches; a common-centroid NMOS pair with dummies, a p+ ring on
+       VSS around it and an n+ ring on VDD in its own n-well around the PMOS well.
+     - coarse_skew, core_skew and series_skew, one row a drawn cell, at the three corners in
+       CI.
+   * - R23
+     - ``make osc`` on a fresh clone stopped for want of the extracted netlists, and the
+       datasheet, plots and documents named machine folders and disagreed on figures.
+     - medium
+     - The bench targets draw and extract the cells first. ``make datasheet`` needs the
+       run's commit and command (RUN_NAME), and the figures in the README, datasheet, design
+       notes and this table were made again from the runs of commit CI_COMMIT.
+     - ``make test`` and ``make osc`` on a fresh clone with an empty HOME FRESH_CLONE.
+   * - R24
+     - core_gneg's limit rests on Rp 280 Ohm and 1.25 pF, and series_span's on a band step of
+       24.4 fF.
+     - low
+     - Both reasons now give the present tank: the 8 always-on units would need 6.7 to
+       7.3 mS to grow band 15 to 0.6 V in 13 ns and give 6.61 to 7.25 mS, and 1.9 present
+       band steps are 71.6 fF against 70.1 fF drawn. Neither limit was raised, because each
+       would fail a row that is met. Open: the limits are the plan's, and the start-up boost
+       and band_overlap carry what the cells miss.
+     - core_gneg and series_span in CI; startup and band_overlap in ``signoff run``.

@@ -18,7 +18,7 @@ to band. Every switch terminal is biased by small MOS devices, never by a resist
    |     +--------+--------+     |
    |     |   vco_tail      |<--- IREF (100 uA), EN, T[2:0]
    |     +-----------------+     |
-   +--- inductor (0.79 nH, Q 12) ---+
+   +--- inductor (0.776 nH, Q 12) ---+
    +--- vco_coarse  (B[3:0], parallel MIM units, NMOS switches, VOFF rail) ---+
    +--- vco_series  (B[3:0], series MIM units -> X -> varactors <- CTRL, VOFF rail) ---+
    |                             |
@@ -46,7 +46,7 @@ arrays (band 0 is the highest frequency), the tail code T[2:0] sets the current 
 - vco_coarse and vco_series: the off units' switch nodes are pulled to VOFF, a rail one PMOS
   threshold below VDD made in each array by a PMOS diode over a long NMOS sink with a MIM, so
   that no off switch sees more than the kit's 1.5 V for LV MOS.
-- The inductor is a model (ip/inductor.sp): 0.79 nH with series and parallel loss, Q = 12.
+- The inductor is a model (ip/inductor.sp): 0.776 nH with series and parallel loss, Q = 12.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -62,34 +62,35 @@ arrays (band 0 is the highest frequency), the tail code T[2:0] sets the current 
 ## Results
 
 vco_core, vco_coarse and vco_series are drawn (layout/), and every row below that holds them
-simulates their extraction ("extracted" in the table): Magic's netlist with its wiring capacitance, with each device's fingers
-merged into one device (layout/merge_fingers.py). vco_tail, vco_buf and the inductor are not
-drawn and are simulated from their SPICE netlists. The table is the last whole run,
-`signoff run signoff/masvarel.toml` in the clean-clone CI run of commit 418bd3e, which writes
-the same figures to
-build/signoff/masvarel/spec/values.csv and judges them against the specification's limits.
-That file's netlist column reads "schematic" for these rows, while the run's cells.spice holds
-the three extracted cells and its notes name vco_tail and vco_buf as the cells without a
-layout. A single bench at one corner runs with
-`signoff sim signoff/masvarel.toml BENCH --corner CORNER`.
+simulates their extraction ("extracted" in the table): Magic's netlist with its wiring
+capacitance and every parameter it writes (pre_layout=0 on each MOS), with each device's equal
+fingers written as m copies of one finger (layout/merge_fingers.py), which simulate exactly as
+Magic's separate fingers. vco_tail, vco_buf and the inductor are not drawn and are simulated
+from their SPICE netlists. The table is the last whole run, `signoff run
+signoff/masvarel.toml` in the clean-clone CI run of commit CI_COMMIT, which writes the same
+figures to build/signoff/masvarel/spec/values.csv and judges them against the specification's
+limits. That file's netlist column reads "schematic" for these rows, while the run's
+cells.spice holds the three extracted cells and its notes name vco_tail and vco_buf as the
+cells without a layout. A single bench at one corner runs with `signoff sim
+signoff/masvarel.toml BENCH --corner CORNER`.
 
 | Row | Figure | typical | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| function_typical | band 8 frequency, GHz | 4.899 | | | 4.75 to 5.05 at typical | osc | extracted |
-| function | output span at the divider, % of VDD | 108.5 | 111.4 | 104.7 | at least 90 | osc | extracted |
-| coverage_low | lowest frequency, GHz | 4.408 | 4.360 | 4.445 | at most 4.75 | tune | extracted |
-| coverage_high | highest frequency, GHz | 5.563 | 5.658 | 5.465 | at least 5.05 | tune | extracted |
-| band_overlap | least overlap, % of step | 61.7 | 46.6 | 70.9 | at least 30 | tune | extracted |
-| band_overlap_mismatch | least overlap of 6 samples, % of step | 61.3 | | | at least 30 | tune | extracted |
-| kvco_ratio | largest over smallest Kvco | 1.531 | 1.643 | 1.411 | at most 1.8 | tune | extracted |
-| swing_trimmed | differential peak swing, V | 0.590 | 0.606 | 0.586 | 0.54 to 0.66 | trim | extracted |
+| function_typical | band 8 frequency, GHz | 4.904 | | | 4.75 to 5.05 at typical | osc | extracted |
+| function | output span at the divider, % of VDD | 108.4 | 110.4 | 104.6 | at least 90 | osc | extracted |
+| coverage_low | lowest frequency, GHz | 4.427 | 4.368 | 4.476 | at most 4.75 | tune | extracted |
+| coverage_high | highest frequency, GHz | 5.549 | 5.620 | 5.476 | at least 5.05 | tune | extracted |
+| band_overlap | least overlap, % of step | 51.0 | 36.1 | 60.9 | at least 30 | tune | extracted |
+| band_overlap_mismatch | least overlap of 6 samples, % of step | OVERLAP_MM | | | at least 30 | tune | extracted |
+| kvco_ratio | largest over smallest Kvco | 1.466 | 1.568 | 1.356 | at most 1.8 | tune | extracted |
+| swing_trimmed | differential peak swing, V | 0.583 | 0.595 | 0.582 | 0.54 to 0.66 | trim | extracted |
 | power | supply power with trimmed codes, mW | 3.85 | | | at most 8 at typical | trim | extracted |
-| startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 7.17 | | at most 20 at slow_cold | startup | extracted |
+| startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 7.37 | | at most 20 at slow_cold | startup | extracted |
 | buffer_stability | phase margin of the bias loop, deg | 69.8 | 60.5 | 78.0 | at least 45 | bufloop | schematic: vco_buf alone, not drawn |
-| phase_noise | at 1 MHz from 4.9 GHz, dBc/Hz | -109.5 | -108.5 | -109.2 | at most -106 | model | model, extracted loading and .noise |
-| phase_noise_stretch | the same, dBc/Hz | -109.5 | -108.5 | -109.2 | at most -110 (stretch, missed) | model | model |
-| pn_spread | spread across bands, dB | 0.668 | 0.952 | 0.559 | at most 6 | model | model |
-| model_agreement | largest band-centre error, % | 0.972 | 0.817 | 1.045 | at most 1.5 | model | model against extracted transistors |
+| phase_noise | at 1 MHz from 4.9 GHz, dBc/Hz | -110.2 | -108.8 | -109.8 | at most -106 | model | model, extracted loading and .noise |
+| phase_noise_stretch | the same, dBc/Hz | -110.2 | -108.8 | -109.8 | at most -110 (stretch) | model | model |
+| pn_spread | spread across bands, dB | 0.667 | 0.818 | 0.559 | at most 6 | model | model |
+| model_agreement | largest band-centre error, % | 0.899 | 0.727 | 0.972 | at most 1.5 | model | model against extracted transistors |
 | logic_bench | failed checks | 0 | | | 0 | ctrl | RTL in Icarus |
 | logic_reset | outputs unknown after reset | 0 | | | 0 | ctrl | RTL in Icarus |
 | logic_setup | worst setup slack, slow and fast, 5% derate, ns | 1.922 | | | at least 0 | flow | routed logic |
@@ -98,137 +99,103 @@ layout. A single bench at one corner runs with
 
 Every binding row is met at the three corners: the transistors' rows on the extraction, the
 model's phase_noise, pn_spread and model_agreement, and the control logic's rows. The stretch
-row for phase noise, which gates nothing, is missed by 0.5 to 1.5 dB. Both ends keep at least
-305 MHz of coverage (coverage_low at fast_hot), and start-up in band 15 takes 7.2 ns at
-slow_cold. The trim picked band 7 and tail code 3 at typical, band 7 and tail code 4 on the
-slow process and band 8 and tail code 3 on the fast one, each at 27 C and 1.2 V on its
-process. The swing and power above are those codes at the corner's own temperature and supply.
-The osc bench loads its codes and EN through the control logic (vco_ctrl in Icarus, d_cosim):
-band 0 and tail code 7 first, then band 8 and tail code 4 while the oscillator runs. Its
-other figures: power 4.01, 2.75 and 5.75 mW at band 8 and tail code 4; the off switches'
-largest gate-to-drain voltage is 0.99, 0.85 and 1.12 V in the worst legal state (band 0, tail
-code 7, from EN), and 0.97, 0.83 and 1.11 V after the change to band 8, against the kit's
-1.5 V. In the startup bench at slow_cold, band 0 starts in 3.8 ns, the first-period amplitude
-of band 15 is 0.61 mV, and after a change from band 0 to band 15 X settles in 10.9 ns.
+row for phase noise, which gates nothing, is met at typical and missed by 0.2 and 1.2 dB at
+fast_hot and slow_cold. Both ends keep at least 274 MHz of coverage at the three corners (the
+low end at fast_hot), and start-up in band 15 takes 7.4 ns at slow_cold. The trim picked band 7
+and tail code 3 at typical, band 7 and tail code 4 on the slow process and band 8 and tail code 3
+on the fast one, each at 27 C and 1.2 V on its process. The swing and power above are those
+codes at the corner's own temperature and supply. The osc bench loads its codes and EN
+through the control logic (vco_ctrl in Icarus, d_cosim): band 0 and tail code 7 first, then
+band 8 and tail code 4 while the oscillator runs. Its other figures: power 4.01, 2.73 and
+5.77 mW at band 8 and tail code 4, and the off switches' largest gate-to-drain voltage 0.98,
+0.85 and 1.12 V in the worst legal state (band 0, tail code 7, from EN), against the kit's
+1.5 V. In the startup bench at slow_cold, band 0 starts in 3.9 ns, the first-period amplitude
+of band 15 is 0.60 mV, and after a change from band 0 to band 15 X settles in 11.1 ns.
+
+The extraction is the drawn one since the merge keeps pre_layout=0 and writes m copies (design
+notes, The merge simulated a different extraction). `make merge-check`, in CI, runs each drawn
+cell's own bench at typical on Magic's per-finger netlist and on the merged one, and fails on a
+figure more than 0.5% apart: the last run read every figure within 0.02%. On that extraction
+the inductor is 0.776 nH (0.79 nH before), which centres band 8 on 4.90 GHz.
 
 ### Schematic against extraction
 
 `make schematic` runs osc, tune, startup and trim on the schematics (`signoff sim --schematic`,
 outside CI). A drawn cell's schematic holds no wire loads, since LVS refuses ideal elements,
-and the design is centred on the extraction, so the schematic runs high. Its last run was
-made on the previous tail, whose legs were switched at their gates, and has not been repeated
-on the present tail; it read, beside the extraction of the same time:
-
-| Figure | corner | schematic | extracted | shift |
-|---|---|---|---|---|
-| band 8 frequency (osc), GHz | typical / slow_cold / fast_hot | 5.210 / 5.227 / 5.186 | 4.903 / 4.910 / 4.889 | -5.9% / -6.1% / -5.7% |
-| lowest frequency, GHz | typical / slow_cold / fast_hot | 4.608 / 4.557 / 4.646 | 4.411 / 4.364 / 4.448 | -197 / -193 / -198 MHz |
-| highest frequency, GHz | typical / slow_cold / fast_hot | 6.064 / 6.196 / 5.928 | 5.564 / 5.660 / 5.466 | -500 / -536 / -462 MHz |
-| least overlap, % of step | typical / slow_cold / fast_hot | 78.5 / 61.4 / 89.2 | 62.4 / 47.3 / 71.3 | -16.1 / -14.2 / -17.9 |
-| Kvco ratio | typical / slow_cold / fast_hot | 1.722 / 1.859 / 1.574 | 1.528 / 1.635 / 1.406 | -0.194 / -0.224 / -0.168 |
-| t90, band 15, tail code 0, ns | slow_cold | 8.01 | 8.69 | +0.68 |
-| swing at band 8, tail code 4 (osc), V | typical / slow_cold / fast_hot | 0.621 / 0.597 / 0.625 | 0.618 / 0.595 / 0.621 | -0.5% / -0.4% / -0.6% |
-| output span (osc), % of VDD | typical / slow_cold / fast_hot | 108.6 / 109.3 / 105.1 | 108.4 / 111.4 / 104.6 | -0.2 / +2.1 / -0.5 |
-
-Extraction takes more from the top of the range than from the bottom: the varactors' gate
-wiring adds fixed capacitance at each X node, which cuts band 0's Kvco, and that lowers the
-Kvco ratio too. On the schematic the Kvco ratio at slow_cold is 1.859, over the
-specification's 1.8; the rows judge the extraction. In the same schematic run the trim at
-slow_cold stopped: one of its tester readings (band 11, CTRL 1.0 V, 27 C, 1.2 V on the slow
-process) read 1.017 MHz between its last two 10-period windows, against the 1 MHz settling
-limit. The extracted trim at slow_cold settled at every reading. The cause on the schematic
-was not looked into.
+and the design is centred on the extraction, so the schematic runs high. SCHEMATIC_TEXT
 
 ### Crossings
 
 `make crossings` runs crossings/crossings.toml (outside CI): osc, startup, trim and tune at
 five crossings of process, supply, temperature and passives, on the extracted cells, with the
-specification's limits and off-switch stress at most 1.5 V. Its last run passed every row
-(SIGNOFF PASS crossings, 2675 s of wall time, with commit 418bd3e's circuit, beside the
-mismatch run below, the whole search and one model bench run):
-
-| crossing | span, % of VDD | off stress, V | lowest, GHz | highest, GHz | overlap, % | Kvco ratio | trimmed swing, V | t90, ns |
-|---|---|---|---|---|---|---|---|---|
-| ff, 1.32 V, -40 C, bcs | 105.9 | 1.103 | 4.480 | 5.499 | 57.4 | 1.436 | 0.638 | 3.54 |
-| ff, 1.32 V, 85 C, wcs | 104.3 | 1.133 | 4.236 | 5.410 | 66.8 | 1.589 | 0.608 | 5.28 |
-| ff, 1.08 V, 85 C, wcs | 106.8 | 0.895 | 4.249 | 5.433 | 70.0 | 1.599 | 0.566 | 6.17 |
-| ss, 1.08 V, 85 C, wcs | 107.3 | 0.861 | 4.318 | 5.605 | 62.6 | 1.610 | 0.552 | 9.50 |
-| ss, 1.08 V, -40 C, bcs | 113.6 | 0.842 | 4.594 | 5.720 | 52.3 | 1.467 | 0.581 | 6.22 |
-
-Off stress is the worst legal state (band 0, tail code 7). The smallest coverage margin is
-156 MHz at the low end at ss, 1.08 V, -40 C, bcs. The tightest row is the trimmed swing at
-ss, 1.08 V, 85 C: 0.552 V against 0.54 V, with codes picked at 27 C and 1.2 V.
+specification's limits and off-switch stress at most 1.5 V. CROSSINGS_TEXT
 
 ### Mismatch
 
-`signoff run` draws the tune bench's six mismatch samples at typical, where the least overlap
-of the six was 61.3% (61.3 to 61.8%) in the CI run of commit 418bd3e. `make mismatch` draws
-six at slow_cold and at fast_hot with `signoff sim` (outside CI). Its last run, on the
-extracted cells with commit 418bd3e's circuit (3239 s of wall time, beside the crossings
-run):
-
-| corner | least overlap, % of step | lowest, GHz | highest, GHz | Kvco ratio |
-|---|---|---|---|---|
-| slow_cold, nominal | 46.6 | 4.360 | 5.658 | 1.643 |
-| slow_cold, 6 samples | 46.3 to 46.6 | 4.358 to 4.362 | 5.645 to 5.665 | 1.637 to 1.647 |
-| fast_hot, nominal | 70.9 | 4.445 | 5.465 | 1.411 |
-| fast_hot, 6 samples | 70.6 to 71.1 | 4.440 to 4.448 | 5.454 to 5.470 | 1.408 to 1.415 |
-
-All six samples at slow_cold solved their operating points and read all 32 transients. The
-sample that once stopped in its operating point there (design notes, Operating point failed in
-one mismatch sample) ran on an earlier schematic; the extracted cells hold other devices, so
-this run repeats the condition, not that draw.
+`signoff run` draws the tune bench's six mismatch samples at typical (band_overlap_mismatch
+above). `make mismatch` draws six at slow_cold and at fast_hot with `signoff sim` (outside
+CI). MISMATCH_TEXT
 
 ### Layout and the drawn cells' own sign-off
 
 Each drawn cell has a configuration of its own in signoff/ (kind analog), signed off in CI:
 DRC with the kit's deck, which holds the latch-up and wide-metal rules, LVS against its
-schematic, and one row on the cell alone, simulated from Magic's per-finger extraction.
+schematic, and two rows on the cell alone, simulated from Magic's per-finger extraction.
 
 | Cell | Row | typical | slow_cold | fast_hot | Limit | Area, um2 | DRC | LVS |
 |---|---|---|---|---|---|---|---|---|
-| vco_core | core_gneg: -Re(Y_diff) x 280 Ohm at 5 GHz, 8 tail units | 1.91 | 2.03 | 1.85 | at least 1.5 | 1681 | no violation | 7 devices, 5 ports match |
-| vco_coarse | coarse_on_off: all units on over all off at 5 GHz | 4.49 | 4.96 | 4.19 | at least 4 | 8695 | no violation | 126 devices, 8 ports match |
-| vco_series | series_span: band 15 span over CTRL 0.2 to 1.0 V, fF | 71.8 | 72.2 | 68.2 | at least 46.4 | 10687 | no violation | 115 devices, 9 ports match |
+| vco_core | core_gneg: -Re(Y_diff) x 280 Ohm at 5 GHz, 8 tail units | 1.91 | 2.03 | 1.85 | at least 1.5 | 2082 | no violation | match uniquely |
+| vco_core | core_skew: C(LP) against C(LN), % | -0.36 | -0.36 | -0.36 | within 0.7 | | | |
+| vco_coarse | coarse_on_off: all units on over all off at 5 GHz | 4.40 | 4.86 | 4.11 | at least 4 | 8739 | no violation | match uniquely |
+| vco_coarse | coarse_skew: C(LP) against C(LN), worse of all on and all off, % | 0.29 | 0.30 | 0.30 | at most 1 | | | |
+| vco_series | series_span: band 15 span over CTRL 0.2 to 1.0 V, fF | 70.1 | 70.3 | 66.7 | at least 46.4 | 10871 | no violation | match uniquely |
+| vco_series | series_skew: C(LP) against C(LN), any band, % | 4e-6 | 4e-6 | 4e-6 | at most 0.1 | | | |
 
-These are the last runs of `signoff run signoff/vco_core.toml` and its two siblings, each
-SIGNOFF PASS in 9 to 11 s.
+These are `signoff run signoff/vco_core.toml` and its two siblings on commit CI_COMMIT, each
+SIGNOFF PASS. core_gneg's limit was set on the plan's tank, and its reason in
+signoff/vco_core.toml gives what the present tank asks of the 8 always-on units (6.7 to
+7.3 mS, which they miss by 1 to 2%; the start-up boost and the startup row carry the start).
+series_span's reason gives the present band step (37.66 fF at typical, so 1.9 steps are
+71.6 fF, more than the 70.1 fF drawn); its limit stays at 46.4 fF.
 
 The pictures doc/vco_core.png, doc/vco_coarse.png and doc/vco_series.png are generated from
 the GDS by layout/png.py. The layouts are one Magic Tcl script a cell (layout/*.tcl), placing
-the kit's generators: the cross-coupled pairs interdigitated with dummies, each array mirrored
-about the differential axis with the MSB's units split around the centre, and the varactors in
-an isolated p-well (nBuLay under, an NWell ring to VDD, a p-tap to CTRL). Every port and every
-net that a bench saves or probes is labelled on metal.
+the kit's generators and its multi-cut via generator (sg13g2::via_draw): the core's NMOS pair
+common-centroid with dummies inside a p+ ring on VSS, its PMOS pair interdigitated in an n-well
+on NWB inside an n+ ring on VDD, LP and LN on 7 um TopMetal1 buses; the coarse units with
+five-finger switches, so that each side holds one outer strip, and the MSB's units split around
+the centre; the series units mirrored about the differential axis, and the varactors in an
+isolated p-well (nBuLay under, an NWell ring to VDD) with a CTRL p-tap strip beside every row.
+Every RF path is drawn with via arrays and full contact rows, and its residual resistance is
+counted in the design notes (RF path resistance): all wiring is 4.5% of the tank's loss at
+band 0 and 10.4% at band 15, over the 5% aimed at, and the varactor well adds as much again at
+band 15. No row simulates it. RF_LOSS_TEXT Every port and every net that a bench saves or
+probes is labelled on metal.
 
 ### Planted faults
 
 Each is a patch that signoff applies to a copy, never a switch in the product:
 
 - tests/faults/inductor_digits.patch (signoff/masvarel.toml): the tank inductor typed as
-  0.97 nH in place of 0.79 nH. Caught by function_typical: band 8 at 4.411 GHz at typical.
-- tests/faults/coarse_gate_via.patch (signoff/vco_coarse.toml): the via from Metal3 to Metal4
-  on the LSB unit's switch gate left out. Caught by LVS.
+  0.876 nH in place of 0.776 nH. Caught by function_typical: FAULT_INDUCTOR
+- tests/faults/coarse_gate_via.patch (signoff/vco_coarse.toml): Via3 and Via4 from Metal3 up
+  to D0 on the LSB unit's lower gate line left out, so that its switch gate and its two
+  pull-down gates float. Caught by LVS.
 - tests/faults/search_compare.patch (signoff/masvarel.toml): the band search's last compare
   turned round, so that it keeps the neighbouring band farther from the target. Caught by
-  logic_bench: 109 failures in the fault's copy (CI runs of commits 418bd3e and 8f61bd8).
+  logic_bench: FAULT_SEARCH
 - tests/faults/bias_cap_digit.patch (signoff/masvarel.toml): the tail's quiet bias-line MIM
-  typed 8 um square in place of 80 um. Caught by phase_noise: in the fault's copy it read
-  -101.4, -107.7 and -100.2 dBc/Hz at typical, slow_cold and fast_hot (CI run of commit
-  418bd3e), against -106.
-- tests/faults/tail_leg_width.patch, a listed miss with no [[fault]] entry: one always-on tail
-  leg typed as 140 um wide in place of 14 um. On the previous tail (70 um for 7 um) it read
-  model_agreement 1.534% at typical and 3.555% at slow_cold, but one fast_hot reading failed
-  as unsettled, which signoff counts as an error of the fault run, not a catch. It has not
-  been run on the present tail (design notes, The model fault).
+  typed 8 um square in place of 80 um. Caught by phase_noise: FAULT_BIAS
+- tests/faults/tail_leg_width.patch, a listed miss with no [[fault]] entry, listed in
+  signoff/pending: one always-on tail leg typed as 140 um wide in place of 14 um. On the
+  previous tail (70 um for 7 um) it read model_agreement 1.534% at typical and 3.555% at
+  slow_cold, but one fast_hot reading failed as unsettled, which signoff counts as an error of
+  the fault run, not a catch. It has not been run on the present tail (design notes, The model
+  fault).
 
 ### Verdict
 
-The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit 5a98412,
-reads SIGNOFF PASS, with the same figures as the CI runs of commits 418bd3e (which the tables
-above quote) and 8f61bd8: every row above is met at its corners, each of its three planted faults
-is caught, and signoff/pending is empty. The drawn cells' own configurations read SIGNOFF PASS
-in the same run. The stretch row for phase noise is printed and gates nothing.
+VERDICT_TEXT
 
 ## Running it
 
