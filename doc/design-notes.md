@@ -175,117 +175,6 @@ copy of today's schematic (7.8 um, next notes), tank_ac at typical reads Q 8.63 
 band 8 is 0.0051 against 0.0131. These Q figures hold the inductor's Q of 12 and the bench's
 stand-in for the core and buffers (1.6 kOhm).
 
-### The merge simulated a different extraction
-signoff's extraction writes pre_layout=0 on every MOS, because the kit's default of 1 adds 9 nm
-of gate overlap a side that stands in for contact coupling, which the extraction already holds.
-The merge accepted the parameter and dropped it, so every merged device took the default. It
-also wrote each device's fingers as one device with ng, and the kit's model divides its outer
-fringe capacitance by ng: ten 1 um fingers as one device with ng=10 held 22.7 fF of gate
-capacitance at 5 GHz, and the same ten as separate devices 26.3 fF (a ten-finger test deck at
-tt). The two errors pulled in opposite directions. The core's own bench at typical read a
-differential capacitance of 482.9 fF on the ng merge with pre_layout=0 kept, against 575.7 fF
-on Magic's per-finger netlist. The merge now keeps pre_layout (and fails on fingers of one
-device that disagree on it) and writes equal fingers as m copies of one finger, which simulate
-as the separate fingers to the last digit. `make merge-check`, part of CI, runs each drawn
-cell's own bench at typical on both netlists and fails on a figure more than 0.5% apart; every
-figure now agrees within 0.02%.
-
-| Merge | band 8, GHz (osc, typical) | lowest, GHz (tune) | highest, GHz (tune) | least overlap, % | Kvco ratio |
-|---|---|---|---|---|---|
-| ng, pre_layout dropped (as signed off before) | 4.899 | 4.360 | 5.658 | 46.6 | 1.643 |
-| m copies, pre_layout=0 kept, 0.79 nH | 4.966 | 4.403 | 5.735 | 39.5 | 1.618 |
-| the same, 0.81 nH | 4.903 | 4.348 | 5.661 | 39.5 | 1.617 |
-
-The tune figures are the extremes over typical, slow_cold and fast_hot (`signoff sim
-signoff/masvarel.toml osc tune` on the cells before the via arrays below). The true extraction
-holds 1.4% less capacitance than the double count, so the inductor went from 0.79 to 0.81 nH
-with its two loss resistors scaled to keep each Q at 24, which brings band 8 back to 4.90 GHz.
-Fewer fixed femtofarads give the larger band steps a larger share, so the least overlap fell
-from 46.6 to 39.5% at slow_cold. It stays above the specification's 30% and below the 50% goal.
-
-### RF paths drawn for low resistance
-Extraction here is capacitance only, so the drawn wiring in series with the tank capacitors is
-not simulated. Counted by hand from the first layouts, each coarse unit had about 71 Ohm of
-wiring beside its 26 Ohm switch (single via cuts at 9 Ohm each, a 0.2 um Metal3 strap and
-contacts on a fifth of each finger), the series array 20 to 27 Ohm on its base and gate paths,
-and the core 1.41 mS of loss at 4.9 GHz in its single Via1 drains and thin straps (an RC
-extraction of a copy). The three layouts now draw every RF path with via arrays from the kit's
-generator (sg13g2::via_draw), wide straps and full contact rows:
-
-- Coarse unit: five 4.8 um fingers with A's contacts on the upper half of its strips and B's on
-  the lower half, five-cut Via1 and Via2 columns on every strip, a 1.48 um Metal3 strap, and
-  Via3, Via4 and TopVia1 arrays under a 2.85 um TopMetal1 strap to the MIM. Full-length
-  contacts side by side cost 0.17 to 0.32 of on/off ratio at fast_hot for 0.1 to 0.26 Ohm,
-  because they couple A to B. coarse_on_off reads 4.40, 4.86 and 4.11 at typical, slow_cold
-  and fast_hot (4.49, 4.96 and 4.19 before).
-- Series array: 15-cut stacks on each unit, nine Via1 and Via2 on each switch's X side into a
-  2.25 um X bus, four 45-cut stacks on each base capacitor, 46 Via1 on every varactor gate bar
-  and a 159-cut Via2 spine. X gains about 37 fF to AC ground, so series_span fell from 71.8 to
-  70.1 fF at typical.
-- Core: 2 um Metal3 straps with ten Via2 cuts at every crossing, two Via1 cuts a drain, and
-  7 um TopMetal1 buses for LP and LN reached through Via3, Via4 and TopVia1 arrays. The core
-  gained 48 fF of differential capacitance (623 fF at typical), and each further option tried
-  (Metal4 along the straps, wider gate tracks, a second poly contact) cost more in tank loss
-  through the added capacitance than it saved.
-
-The varactors' isolated p-well was tapped only at its ring. A CTRL p+ strip now runs under and
-over every varactor row (11 strips), so the well current crosses 0.35 to 0.80 um of well, and
-five Metal4 columns collect the strips onto a 3 um CTRL rail. The series cell's own
-configuration signs off all of it (DRC with the kit's latch-up rules, LVS, both rows).
-
-### RF path resistance
-Each path's residual series resistance is counted from the drawn geometry with the kit's
-figures (9 Ohm a Via1 to Via4 cut, 2.2 Ohm a TopVia1, 17 Ohm a diffusion contact, 15 Ohm a
-poly contact, 110, 88 and 18 mOhm a square for Metal1, Metal2 to Metal5 and TopMetal1, 3 kOhm a
-square of isolated p-well). A resistance R in series with a capacitance C at the tank adds a
-parallel conductance of (2 pi f C)^2 R. The shares are of 4.7 mS, the tank's loss at band 8 at
-typical (Rp 213 Ohm, model bench), at 4.9 GHz unless a column says otherwise.
-
-| Path | R, Ohm | band 0, mS | band 15, mS | band 15, % |
-|---|---|---|---|---|
-| coarse unit, MIM to switch diffusion, a side | 3.4 | 0.011 (all off) | 0.209 (15 on) | 4.4 |
-| coarse Metal5 tank columns, a side, centre tap | 0.11 | small | 0.10 | 2.2 |
-| coarse base pair | 2.7 | 0.0015 | 0.0015 | 0.03 |
-| coarse switch channel (a device, not wiring) | 26 | | 0.80 | 17 |
-| series unit, MIM to X bus | 8.9 | 0.001 | 0.007 | 0.14 |
-| series base capacitor | 0.36 | 0.028 | 0.020 | 0.43 |
-| varactor gate feed | 0.29 | 0.018 | 0.026 | 0.56 |
-| CTRL strips to the rail, and the rail | 0.40 | 0.026 | 0.038 | 0.82 |
-| core buses, straps, drain and gate contacts | 0.08 shared, 0.14 to 0.61 a device | 0.130 (5.56 GHz) | 0.087 (4.43 GHz) | 1.9 |
-| wiring in all | | 0.21 | 0.49 | 10.4 |
-| varactor well, under the gate to the CTRL strips | 5.4 | 0.34 | 0.49 | 10.4 |
-
-All wiring together is 4.5% of the tank's loss at band 0 and 10.4% at band 15, against the 5%
-aimed at, and the varactor well adds as much again at band 15 even with a tap strip beside every
-row. The coarse units and their tank columns are most of the wiring, and their cost is the
-on/off ratio, since every extra contact and via column couples A to B (the list above). The
-well's 5.4 Ohm is set by the 0.88 um finger pitch and the 3 kOhm a square well. The wiring
-aim is not met, and neither figure is simulated by any row.
-
-bench/rf_paths.txt puts these resistances, lumped for each merged device, into a copy of the
-extracted cells, and `make rf-loss` runs osc and startup on that copy at typical and slow_cold
-(python/masvarel/rf_loss.py). RF_LOSS_RESULTS
-
-### Mirror symmetry of the drawn cells
-The coarse switch had four fingers, so A (the LP side) held the two inner diffusion strips and
-B both outer ones, 4.56 against 6.36 um2, and the coarse array's LP and LN capacitances to
-ground differed by 7.2, 8.0 and 6.7% at typical, slow_cold and fast_hot with every unit off.
-With five fingers each side holds one outer strip (5.28 um2 each) and the skew is 0.29, 0.31 and
-0.30% (coarse_skew, at most 1%). The core's NMOS pair is common-centroid (ABBA in the left half,
-BAAB in the right, dummies at both ends) inside a closed p+ ring on VSS, and an n+ ring on VDD
-in its own n-well surrounds the PMOS well, which sits on NWB. The ring is on VDD, not NWB,
-because NWB is held only by a sub-microamp diode, and carriers collected there would push the
-pair's well further into forward bias. The core's LP and LN buses lie over different PMOS rows,
-so its capacitances differ by 0.36% (core_skew, within 0.7%), where the earlier layout read
-0.006%. The series array reads 4e-6% (series_skew, at most 0.1%). A capacitance-only
-extraction cannot show what the common centroid buys against process gradients, so these rows
-guard the mirror image only.
-
-### A stale GDS passed as a new one
-Magic exits with 0 after an error in a layout script, so a broken script left the previous GDS
-in place and `make layout` passed on it. The Makefile now removes the GDS before Magic runs,
-and the rule's size test fails when nothing is written.
-
 ### Extraction moved the range down by 8%
 The first extraction of the drawn core and arrays put band 0 at 5.04 GHz and band 15 at
 4.17 GHz at typical, against 5.47 and 4.37 GHz on the schematic (fingers merged, tune at both
@@ -298,9 +187,10 @@ the coarse unit from 6.9 to 7.5 um square (ratio 1.24), and the inductor from 1.
 with its two loss resistors scaled to keep Q at 12, which centred the extracted range on
 4.9 GHz: 4.35 to 5.40 GHz at typical, with the top overlap at least 46% (slow_cold). The coarse
 unit later grew to 7.8 um (Coarse on/off ratio under 4 on the layout) and the inductor went to
-0.79 nH. The whole run on the extraction now reads 4.41 to 5.56 GHz at typical, and the lowest
-frequency stays at least 151 MHz under 4.75 GHz and the highest at least 357 MHz over 5.05 GHz
-at the three corners and the five crossings (`signoff run` and `make crossings`).
+0.79 nH. On the merge of that time (next notes) the whole run read 4.41 to 5.56 GHz at
+typical, with the lowest frequency at least 156 MHz under 4.75 GHz and the highest at least
+360 MHz over 5.05 GHz at the three corners and the five crossings (`signoff run` and `make
+crossings` with commit 418bd3e's circuit).
 
 ### Start-up on the extracted tank
 The wider range and the extraction raised band 15's capacitance to 1.6 pF, and the smaller
@@ -312,18 +202,18 @@ Two changes fixed it. The PMOS pair's n-well sits on NWB, forward-biased by 0.21
 0.46 V (-40 C) from a subthreshold PMOS diode, which frees headroom where the thresholds are
 highest. Boost units run for the first 6 to 11 ns after EN, timed by a MOS-charged MIM and
 a NOR, so the lowest tail code keeps its steady current. Without the well bias, eight boost
-units left slow_cold at 21 ns. With the well bias and twelve boost units, t90 is 8.7 ns at
+units left slow_cold at 21 ns. With the well bias and twelve boost units, t90 read 8.7 ns at
 slow_cold (`signoff run`) and 10.4 ns at ss, 1.08 V, 85 C (`make crossings`), both on the
-extracted tank.
+extracted tank with the tail of that time, whose leg gates switched.
 
 ### Merged fingers in the extracted netlist
 Magic extracts each finger as a device of its own (302 in the core, 440 varactor fingers), and
 a 15 ns transient took 95 s instead of 25 s, which puts the tune bench past an hour a corner.
-layout/merge_fingers.py merges parallel fingers into one device with ng, as the schematic
-writes them, and keeps every wiring capacitor. Band 0 reads 1.7% lower on the merged netlist
-than on Magic's per-finger one (5.036 against 5.122 GHz at typical): with ng the kit's model
-takes the fingers' shared diffusion from the summed areas, and the per-finger form gives each
-finger its own edge. signoff checks the merged netlist against the schematic and Magic's
+layout/merge_fingers.py merged parallel fingers into one device with ng, as the schematic
+writes them, and kept every wiring capacitor. Band 0 read 1.7% lower on the merged netlist
+than on Magic's per-finger one (5.036 against 5.122 GHz at typical). That was taken then for
+the fingers' shared diffusion; the cause was the dropped pre_layout and the ng fringe term
+(The merge simulated a different extraction, at the end), and the merge now writes m copies. signoff checks the merged netlist against the schematic and Magic's
 capacitance, and the cells' own configurations sign off Magic's per-finger netlist.
 The first merge summed the source areas of all fingers into one figure and the drain areas into
 another, but adjacent fingers swap drain and source, so each coarse switch's two nodes got the
@@ -528,3 +418,114 @@ signoff stopped it at the search bench's 150-minute limit with 1.9 of 2.45 us si
 the counts in bands 8, 12, 10 and 9 and with band 8 loaded again for the neighbour's count.
 The search on one free core took 2 hours on the previous tail. The fix is to run it alone;
 that run has not been made yet.
+
+### The merge simulated a different extraction
+signoff's extraction writes pre_layout=0 on every MOS, because the kit's default of 1 adds 9 nm
+of gate overlap a side that stands in for contact coupling, which the extraction already holds.
+The merge accepted the parameter and dropped it, so every merged device took the default. It
+also wrote each device's fingers as one device with ng, and the kit's model divides its outer
+fringe capacitance by ng: ten 1 um fingers as one device with ng=10 held 22.7 fF of gate
+capacitance at 5 GHz, and the same ten as separate devices 26.3 fF (a ten-finger test deck at
+tt). The two errors pulled in opposite directions. The core's own bench at typical read a
+differential capacitance of 482.9 fF on the ng merge with pre_layout=0 kept, against 575.7 fF
+on Magic's per-finger netlist. The merge now keeps pre_layout (and fails on fingers of one
+device that disagree on it) and writes equal fingers as m copies of one finger, which simulate
+as the separate fingers to the last digit. `make merge-check`, part of CI, runs each drawn
+cell's own bench at typical on both netlists and fails on a figure more than 0.5% apart; every
+figure now agrees within 0.02%.
+
+| Merge | band 8, GHz (osc, typical) | lowest, GHz (tune) | highest, GHz (tune) | least overlap, % | Kvco ratio |
+|---|---|---|---|---|---|
+| ng, pre_layout dropped (as signed off before) | 4.899 | 4.360 | 5.658 | 46.6 | 1.643 |
+| m copies, pre_layout=0 kept, 0.79 nH | 4.966 | 4.403 | 5.735 | 39.5 | 1.618 |
+| the same, 0.81 nH | 4.903 | 4.348 | 5.661 | 39.5 | 1.617 |
+
+The tune figures are the extremes over typical, slow_cold and fast_hot (`signoff sim
+signoff/masvarel.toml osc tune` on the cells before the via arrays below). The true extraction
+holds 1.4% less capacitance than the double count, so the inductor went from 0.79 to 0.81 nH
+with its two loss resistors scaled to keep each Q at 24, which brings band 8 back to 4.90 GHz.
+Fewer fixed femtofarads give the larger band steps a larger share, so the least overlap fell
+from 46.6 to 39.5% at slow_cold. It stays above the specification's 30% and below the 50% goal.
+
+### RF paths drawn for low resistance
+Extraction here is capacitance only, so the drawn wiring in series with the tank capacitors is
+not simulated. Counted by hand from the first layouts, each coarse unit had about 71 Ohm of
+wiring beside its 26 Ohm switch (single via cuts at 9 Ohm each, a 0.2 um Metal3 strap and
+contacts on a fifth of each finger), the series array 20 to 27 Ohm on its base and gate paths,
+and the core 1.41 mS of loss at 4.9 GHz in its single Via1 drains and thin straps (an RC
+extraction of a copy). The three layouts now draw every RF path with via arrays from the kit's
+generator (sg13g2::via_draw), wide straps and full contact rows:
+
+- Coarse unit: five 4.8 um fingers with A's contacts on the upper half of its strips and B's on
+  the lower half, five-cut Via1 and Via2 columns on every strip, a 1.48 um Metal3 strap, and
+  Via3, Via4 and TopVia1 arrays under a 2.85 um TopMetal1 strap to the MIM. Full-length
+  contacts side by side cost 0.17 to 0.32 of on/off ratio at fast_hot for 0.1 to 0.26 Ohm,
+  because they couple A to B. coarse_on_off reads 4.40, 4.86 and 4.11 at typical, slow_cold
+  and fast_hot (4.49, 4.96 and 4.19 before).
+- Series array: 15-cut stacks on each unit, nine Via1 and Via2 on each switch's X side into a
+  2.25 um X bus, four 45-cut stacks on each base capacitor, 46 Via1 on every varactor gate bar
+  and a 159-cut Via2 spine. X gains about 37 fF to AC ground, so series_span fell from 71.8 to
+  70.1 fF at typical.
+- Core: 2 um Metal3 straps with ten Via2 cuts at every crossing, two Via1 cuts a drain, and
+  7 um TopMetal1 buses for LP and LN reached through Via3, Via4 and TopVia1 arrays. The core
+  gained 48 fF of differential capacitance (623 fF at typical), and each further option tried
+  (Metal4 along the straps, wider gate tracks, a second poly contact) cost more in tank loss
+  through the added capacitance than it saved.
+
+The varactors' isolated p-well was tapped only at its ring. A CTRL p+ strip now runs under and
+over every varactor row (11 strips), so the well current crosses 0.35 to 0.80 um of well, and
+five Metal4 columns collect the strips onto a 3 um CTRL rail. The series cell's own
+configuration signs off all of it (DRC with the kit's latch-up rules, LVS, both rows).
+
+### RF path resistance
+Each path's residual series resistance is counted from the drawn geometry with the kit's
+figures (9 Ohm a Via1 to Via4 cut, 2.2 Ohm a TopVia1, 17 Ohm a diffusion contact, 15 Ohm a
+poly contact, 110, 88 and 18 mOhm a square for Metal1, Metal2 to Metal5 and TopMetal1, 3 kOhm a
+square of isolated p-well). A resistance R in series with a capacitance C at the tank adds a
+parallel conductance of (2 pi f C)^2 R. The shares are of 4.7 mS, the tank's loss at band 8 at
+typical (Rp 213 Ohm, model bench), at 4.9 GHz unless a column says otherwise.
+
+| Path | R, Ohm | band 0, mS | band 15, mS | band 15, % |
+|---|---|---|---|---|
+| coarse unit, MIM to switch diffusion, a side | 3.4 | 0.011 (all off) | 0.209 (15 on) | 4.4 |
+| coarse Metal5 tank columns, a side, centre tap | 0.11 | small | 0.10 | 2.2 |
+| coarse base pair | 2.7 | 0.0015 | 0.0015 | 0.03 |
+| coarse switch channel (a device, not wiring) | 26 | | 0.80 | 17 |
+| series unit, MIM to X bus | 8.9 | 0.001 | 0.007 | 0.14 |
+| series base capacitor | 0.36 | 0.028 | 0.020 | 0.43 |
+| varactor gate feed | 0.29 | 0.018 | 0.026 | 0.56 |
+| CTRL strips to the rail, and the rail | 0.40 | 0.026 | 0.038 | 0.82 |
+| core buses, straps, drain and gate contacts | 0.08 shared, 0.14 to 0.61 a device | 0.130 (5.56 GHz) | 0.087 (4.43 GHz) | 1.9 |
+| wiring in all | | 0.21 | 0.49 | 10.4 |
+| varactor well, under the gate to the CTRL strips | 5.4 | 0.34 | 0.49 | 10.4 |
+
+All wiring together is 4.5% of the tank's loss at band 0 and 10.4% at band 15, against the 5%
+aimed at, and the varactor well adds as much again at band 15 even with a tap strip beside every
+row. The coarse units and their tank columns are most of the wiring, and their cost is the
+on/off ratio, since every extra contact and via column couples A to B (the list above). The
+well's 5.4 Ohm is set by the 0.88 um finger pitch and the 3 kOhm a square well. The wiring
+aim is not met, and neither figure is simulated by any row.
+
+bench/rf_paths.txt puts these resistances, lumped for each merged device, into a copy of the
+extracted cells, and `make rf-loss` runs osc and startup on that copy at typical and slow_cold
+(python/masvarel/rf_loss.py). RF_LOSS_RESULTS
+
+### Mirror symmetry of the drawn cells
+The coarse switch had four fingers, so A (the LP side) held the two inner diffusion strips and
+B both outer ones, 4.56 against 6.36 um2, and the coarse array's LP and LN capacitances to
+ground differed by 7.2, 8.0 and 6.7% at typical, slow_cold and fast_hot with every unit off.
+With five fingers each side holds one outer strip (5.28 um2 each) and the skew is 0.29, 0.31 and
+0.30% (coarse_skew, at most 1%). The core's NMOS pair is common-centroid (ABBA in the left half,
+BAAB in the right, dummies at both ends) inside a closed p+ ring on VSS, and an n+ ring on VDD
+in its own n-well surrounds the PMOS well, which sits on NWB. The ring is on VDD, not NWB,
+because NWB is held only by a sub-microamp diode, and carriers collected there would push the
+pair's well further into forward bias. The core's LP and LN buses lie over different PMOS rows,
+so its capacitances differ by 0.36% (core_skew, within 0.7%), where the earlier layout read
+0.006%. The series array reads 4e-6% (series_skew, at most 0.1%). A capacitance-only
+extraction cannot show what the common centroid buys against process gradients, so these rows
+guard the mirror image only.
+
+### A stale GDS passed as a new one
+Magic exits with 0 after an error in a layout script, so a broken script left the previous GDS
+in place and `make layout` passed on it. The Makefile now removes the GDS before Magic runs,
+and the rule's size test fails when nothing is written.
