@@ -541,10 +541,11 @@ each move, from `signoff sim signoff/masvarel.toml osc tune` at the three corner
 |---|---|---|---|---|---|
 | first layouts, 0.81 nH | 4.903 | 4.348 | 5.661 | 39.5 | 1.617 |
 | via arrays and rings, 0.81 nH | 4.798 | | | | |
-| via arrays and rings, 0.776 nH | 4.904 | 4.368 | 5.476 | 36.1 | 1.568 |
+| via arrays and rings, 0.776 nH | 4.904 | 4.368 | 5.620 | 36.1 | 1.568 |
 
-The lowest and highest are the worst of the three corners (4.476 GHz at fast_hot and
-5.476 GHz at fast_hot), 274 and 426 MHz inside the specification's ends. The X nodes' extra
+The lowest and highest are the range's extremes over the three corners (both at slow_cold).
+The ends with the least margin are both at fast_hot, 4.476 and 5.476 GHz, 274 and 426 MHz
+inside the specification's ends. The X nodes' extra
 capacitance shrinks the fine range against the band step, so the least overlap at slow_cold
 fell to 36.1%, over the specification's 30% and under the 50% goal, and the Kvco ratio fell
 to 1.568. The trimmed swing is 0.583, 0.595 and 0.582 V, and start-up in band 15 at slow_cold
