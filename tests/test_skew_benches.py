@@ -1,7 +1,6 @@
 # Side skew of the arrays' own benches, on ideal stand-in cells
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,9 +8,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
 
 def switched(name, node, control, farads, threshold=0.6):
     return (f"RS{name} {node} ns{name} r='v({control}) > {threshold} ? 1m : 1e12'\n"
