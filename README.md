@@ -169,7 +169,9 @@ isolated p-well (nBuLay under, an NWell ring to VDD) with a CTRL p-tap strip bes
 Every RF path is drawn with via arrays and full contact rows, and its residual resistance is
 counted in the design notes (RF path resistance): all wiring is 4.5% of the tank's loss at
 band 0 and 10.4% at band 15, over the 5% aimed at, and the varactor well adds as much again at
-band 15. No row simulates it. RF_LOSS_TEXT Every port and every net that a bench saves or
+band 15. No row simulates it. `make rf-loss` puts those resistances into a copy of the
+extraction: at slow_cold the swing at band 8 falls from 0.584 to 0.537 V and t90 in band 15
+rises from 7.37 to 8.06 ns, at typical from 0.615 to 0.578 V and from 5.12 to 5.38 ns. Every port and every net that a bench saves or
 probes is labelled on metal.
 
 ### Planted faults

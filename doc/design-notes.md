@@ -508,7 +508,19 @@ aim is not met, and neither figure is simulated by any row.
 
 bench/rf_paths.txt puts these resistances, lumped for each merged device, into a copy of the
 extracted cells, and `make rf-loss` runs osc and startup on that copy at typical and slow_cold
-(python/masvarel/rf_loss.py). RF_LOSS_RESULTS
+(python/masvarel/rf_loss.py). The last run (commit CI_COMMIT's circuit) read:
+
+| Figure | corner | extraction | with the wiring | shift |
+|---|---|---|---|---|
+| band 8 frequency (osc), GHz | typical / slow_cold | 4.904 / 4.891 | 4.910 / 4.892 | +0.1% / +0.03% |
+| differential peak swing (osc), V | typical / slow_cold | 0.615 / 0.584 | 0.578 / 0.537 | -6.1% / -8.0% |
+| output span (osc), % of VDD | typical / slow_cold | 108.4 / 110.4 | 107.7 / 101.4 | -0.7 / -9.0 |
+| t90 in band 15 (startup), ns | typical / slow_cold | 5.12 / 7.37 | 5.38 / 8.06 | +0.26 / +0.69 |
+| t90 in band 0 (startup), ns | typical / slow_cold | 3.21 / 3.90 | 3.29 / 4.04 | +0.09 / +0.14 |
+
+The wiring and the well cost 6 to 8% of the swing at band 8, which the trim takes back with
+its tail code, and 0.7 ns of start-up at slow_cold. Every row would still be met on these
+figures, but the trimmed swing's margin at the crossings is smaller than the rows show.
 
 ### Mirror symmetry of the drawn cells
 The coarse switch had four fingers, so A (the LP side) held the two inner diffusion strips and
