@@ -518,9 +518,11 @@ extracted cells, and `make rf-loss` runs osc and startup on that copy at typical
 | t90 in band 15 (startup), ns | typical / slow_cold | 5.12 / 7.37 | 5.38 / 8.06 | +0.26 / +0.69 |
 | t90 in band 0 (startup), ns | typical / slow_cold | 3.21 / 3.90 | 3.29 / 4.04 | +0.09 / +0.14 |
 
-The wiring and the well cost 6 to 8% of the swing at band 8, which the trim takes back with
-its tail code, and 0.7 ns of start-up at slow_cold. Every row would still be met on these
-figures, but the trimmed swing's margin at the crossings is smaller than the rows show.
+The wiring and the well cost 6 to 8% of the swing at band 8 and 0.7 ns of start-up at
+slow_cold. The trim picks its tail code from the part's own swing, so it would answer the
+lower swing with a higher code, but the trim bench has not been run with the wiring. On these
+figures start-up and coverage keep their rows, and the trimmed swing's margin at the crossings
+is the figure most at risk.
 
 ### Mirror symmetry of the drawn cells
 The coarse switch had four fingers, so A (the LP side) held the two inner diffusion strips and
