@@ -268,21 +268,25 @@ missed by 0.2 and 1.2 dB at fast_hot and slow_cold; it gates nothing.
 These runs are kept out of CI because of their length, and doc/plots.py does not read them.
 Both simulate the extracted cells. The crossings run (`make crossings`) holds osc, startup,
 trim and tune at five crossings of process, supply, temperature and passives, with the
-specification's limits and an off-switch limit of 1.5 V. Its last run, on the circuit of
-commit 418bd3e, read SIGNOFF PASS in 2675 s.
+specification's limits and an off-switch limit of 1.5 V. Its last run, on commit CI_COMMIT's circuit, passed every row
+(SIGNOFF PASS crossings, 2140 s for the rows, beside the mismatch run below):
 
-| Crossing | Span, % of VDD | Off-switch voltage, V | Lowest, GHz | Highest, GHz | Least overlap, % | Kvco ratio | Trimmed swing, V | t90, ns |
+| crossing | span, % of VDD | off stress, V | lowest, GHz | highest, GHz | overlap, % | Kvco ratio | trimmed swing, V | t90, ns |
 |---|---|---|---|---|---|---|---|---|
-| ff, 1.32 V, -40 C, bcs | 105.9 | 1.103 | 4.480 | 5.499 | 57.4 | 1.436 | 0.638 | 3.54 |
-| ff, 1.32 V, 85 C, wcs | 104.3 | 1.133 | 4.236 | 5.410 | 66.8 | 1.589 | 0.608 | 5.28 |
-| ff, 1.08 V, 85 C, wcs | 106.8 | 0.895 | 4.249 | 5.433 | 70.0 | 1.599 | 0.566 | 6.17 |
-| ss, 1.08 V, 85 C, wcs | 107.3 | 0.861 | 4.318 | 5.605 | 62.6 | 1.610 | 0.552 | 9.50 |
-| ss, 1.08 V, -40 C, bcs | 113.6 | 0.842 | 4.594 | 5.720 | 52.3 | 1.467 | 0.581 | 6.22 |
+| ff, 1.32 V, -40 C, bcs | 105.9 | 1.096 | 4.511 | 5.511 | 48.0 | 1.375 | 0.634 | 3.57 |
+| ff, 1.32 V, 85 C, wcs | 104.3 | 1.127 | 4.265 | 5.417 | 56.4 | 1.527 | 0.593 | 5.34 |
+| ff, 1.08 V, 85 C, wcs | 106.7 | 0.890 | 4.276 | 5.438 | 59.0 | 1.539 | 0.549 | 6.27 |
+| ss, 1.08 V, 85 C, wcs | 106.9 | 0.855 | 4.327 | 5.569 | 50.7 | 1.540 | 0.542 | 9.82 |
+| ss, 1.08 V, -40 C, bcs | 113.0 | 0.834 | 4.600 | 5.687 | 41.7 | 1.401 | 0.582 | 6.39 |
 
-Off-switch voltage is read in the worst legal state (band 0, tail code 7). The smallest
-coverage margin is 156 MHz, at the low end at ss, 1.08 V, -40 C, bcs. The tightest row is the
-trimmed swing at ss, 1.08 V, 85 C, which reads 0.552 V against 0.54 V with the codes picked at
-27 C and 1.2 V.
+Off stress is the worst legal state (band 0, tail code 7). Coverage keeps at least 150 MHz
+at the low end (ss, 1.08 V, -40 C, bcs) and 367 MHz at the high end (ff, 1.32 V, 85 C, wcs),
+the overlap at least 41.7%, the Kvco ratio at most 1.54 and t90 at most 9.8 ns. The tightest
+row is the trimmed swing with codes picked at 27 C and 1.2 V: 0.542 V at ss, 1.08 V, 85 C and
+0.549 V at ff, 1.08 V, 85 C, 1.9 and 8.8 mV over the specification's 0.54 V, where 20 mV of
+margin was aimed at (0.552 V on the earlier merge). The spread of the trimmed swing over the
+crossings, 0.542 to 0.634 V, is wider than the 80 mV that such a margin leaves at both ends,
+so moving the trim's target alone cannot give it.
 
 The sign-off run draws six mismatch samples of the tune testbench at typical, shown in the
 band_overlap_mismatch row above. `make mismatch` draws six more at slow_cold and at fast_hot.

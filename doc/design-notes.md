@@ -577,3 +577,14 @@ slow_cold in band 15, so the start is met where it is judged. For the series arr
 step at typical is now 37.66 fF (coarse step 36.86 fF plus 0.80 fF of the array's own), and
 1.9 steps are 71.6 fF against the 70.1 fF drawn. Neither limit was raised, since each would
 fail a row that is met. The re-derived figures stand in the rows' reasons.
+
+### Trimmed swing at the hot, low-supply crossings
+The trim picks its tail code at 27 C and 1.2 V, and the part then runs at its own supply and
+temperature. On the re-centred extraction `make crossings` read 0.542 V at ss, 1.08 V, 85 C
+and 0.549 V at ff, 1.08 V, 85 C, 1.9 and 8.8 mV over 0.54 V, while ff, 1.32 V, -40 C read
+0.634 V (0.552, 0.566 and 0.638 V on the earlier merge). The 20 mV of margin aimed at on both
+sides needs a spread of at most 80 mV, and the crossings spread over 92 mV: a tail step of one
+unit in twelve is about 8% of the swing, and the swing falls with the tank's Q when hot and
+with the core's headroom at 1.08 V. A different trim target moves both ends together, so it
+cannot help. The levers are a finer tail step or a trim that reads the swing at the part's
+own supply. Neither has been tried, and the margin stays missed.
