@@ -42,7 +42,7 @@ test or run that now covers it. Every run named here is part of
      - osc, tune and trim print the drift of V(X) over the read window (``x_drift_mv``);
        every frequency reading fails unless its last two 10-period windows agree within
        1 MHz; the startup bench changes band from 0 to 15 while running and prints
-       ``x_settle_ns`` (11.1 ns at slow_cold on the extracted cells, CI run of commit CI_COMMIT).
+       ``x_settle_ns`` (11.1 ns at slow_cold on the extracted cells, CI run of commit 4094aeb).
    * - R3
      - band 8, typical: the summed losses give Q of 8.7, so 0.6 V needs tail code 6 of 7 and
        the trim cannot cover a low Rp.
@@ -51,7 +51,7 @@ test or run that now covers it. Every run named here is part of
        0.2 um (PMOS), and the tail unit was set from the first AC tank run.
      - The model bench reads the tank's loss from AC runs in every band at both ends of CTRL
        and prints Q and Rp at the trimmed codes (Q 8.62, 8.87 and 8.71 and Rp 208, 214 and
-       210 Ohm at typical, slow_cold and fast_hot in the CI run of commit CI_COMMIT, below the
+       210 Ohm at typical, slow_cold and fast_hot in the CI run of commit 4094aeb, below the
        plan's 9.1 and 280 Ohm, as the design notes record); the trim bench prints the chosen
        tail code at every corner.
    * - R4
@@ -90,7 +90,7 @@ test or run that now covers it. Every run named here is part of
      - medium
      - The series array was sized on bench/varactor_cv.sp. Its run on the schematic at the
        three corners (``signoff sim signoff/masvarel.toml varactor_cv --schematic``, commit
-       CI_COMMIT) reads 351 to 875, 340 to 807 and 363 to 930 fF over CTRL 0.2 to 1.0 V at
+       4094aeb) reads 351 to 875, 340 to 807 and 363 to 930 fF over CTRL 0.2 to 1.0 V at
        typical, slow_cold and fast_hot: slow_cold keeps a ratio of 2.38 against 2.49.
      - band_overlap at slow_cold in the tune bench (``signoff run``); varactor_cv is outside
        CI and was last run as stated in the fix.
@@ -273,8 +273,10 @@ test or run that now covers it. Every run named here is part of
      - medium
      - The bench targets draw and extract the cells first. ``make datasheet`` needs the
        run's commit and command (RUN_NAME), and the figures in the README, datasheet, design
-       notes and this table were made again from the runs of commit CI_COMMIT.
-     - ``make test`` and ``make osc`` on a fresh clone with an empty HOME FRESH_CLONE.
+       notes and this table were made again from the runs of commit 4094aeb.
+     - ``make test`` and ``make osc`` on a fresh clone of commit 4bf53b1 with an empty HOME:
+       145 tests passed, and osc read band 8 at 4.904 GHz at typical after drawing and
+       extracting the cells.
    * - R24
      - core_gneg's limit rests on Rp 280 Ohm and 1.25 pF, and series_span's on a band step of
        24.4 fF.

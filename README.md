@@ -67,7 +67,7 @@ capacitance and every parameter it writes (pre_layout=0 on each MOS), with each 
 fingers written as m copies of one finger (layout/merge_fingers.py), which simulate exactly as
 Magic's separate fingers. vco_tail, vco_buf and the inductor are not drawn and are simulated
 from their SPICE netlists. The table is the last whole run, `signoff run
-signoff/masvarel.toml` in the clean-clone CI run of commit CI_COMMIT, which writes the same
+signoff/masvarel.toml` in the clean-clone CI run of commit 4094aeb, which writes the same
 figures to build/signoff/masvarel/spec/values.csv and judges them against the specification's
 limits. That file's netlist column reads "schematic" for these rows, while the run's
 cells.spice holds the three extracted cells and its notes name vco_tail and vco_buf as the
@@ -128,7 +128,7 @@ and the design is centred on the extraction, so the schematic runs high. SCHEMAT
 
 `make crossings` runs crossings/crossings.toml (outside CI): osc, startup, trim and tune at
 five crossings of process, supply, temperature and passives, on the extracted cells, with the
-specification's limits and off-switch stress at most 1.5 V. Its last run, on commit CI_COMMIT's circuit, passed every row
+specification's limits and off-switch stress at most 1.5 V. Its last run, on commit 4094aeb's circuit, passed every row
 (SIGNOFF PASS crossings, 2140 s for the rows, beside the mismatch run below):
 
 | crossing | span, % of VDD | off stress, V | lowest, GHz | highest, GHz | overlap, % | Kvco ratio | trimmed swing, V | t90, ns |
@@ -169,7 +169,7 @@ schematic, and two rows on the cell alone, simulated from Magic's per-finger ext
 | vco_series | series_span: band 15 span over CTRL 0.2 to 1.0 V, fF | 70.1 | 70.3 | 66.7 | at least 46.4 | 10871 | no violation | match uniquely |
 | vco_series | series_skew: C(LP) against C(LN), any band, % | 4e-6 | 4e-6 | 4e-6 | at most 0.1 | | | |
 
-These are `signoff run signoff/vco_core.toml` and its two siblings on commit CI_COMMIT, each
+These are `signoff run signoff/vco_core.toml` and its two siblings on commit 4094aeb, each
 SIGNOFF PASS. core_gneg's limit was set on the plan's tank, and its reason in
 signoff/vco_core.toml gives what the present tank asks of the 8 always-on units (6.7 to
 7.3 mS, which they miss by 1 to 2%; the start-up boost and the startup row carry the start).
@@ -232,11 +232,17 @@ make osc     # the oscillator at typical: prints frequency, swing and power
 make test    # the measurement, trim and finger-merge tests (pytest)
 ```
 
+Both were run on a fresh clone with an empty HOME (commit 4bf53b1): `make osc` draws and
+extracts the cells and builds the control logic's simulation first, then prints band 8 at
+4.904 GHz.
+
 `make layout` draws the three cells into build/layout, `make extracted` extracts them and
-merges their fingers into build/merged, and `make signoff` runs `signoff run` on the
-configuration. `make crossings`, `make mismatch` and `make schematic` are the runs above,
-kept out of CI. .ci/run is the whole of CI: it installs what it uses, runs the tests, draws
-and extracts the cells, and runs `signoff run` on every configuration in signoff/.
+merges their fingers into build/merged, `make merge-check` compares each cell's own bench on
+the per-finger and merged netlists, and `make signoff` runs `signoff run` on the
+configuration. `make crossings`, `make mismatch`, `make schematic` and `make rf-loss` are the
+runs above, kept out of CI. .ci/run is the whole of CI: it installs what it uses, runs the
+tests, draws and extracts the cells, runs the merge check, and runs `signoff run` on every
+configuration in signoff/.
 
 ## CI time
 
@@ -289,10 +295,11 @@ transients, which repeat the tune bench's because benches share no results.
 | startup | tail code 0 in bands 0 and 15, then a band change while running | t90_ns, first_peak_b*_mv, x_settle_ns | startup |
 | model | AC runs of the held tank in every band at both ends of CTRL, .noise at the bias point, 34 transients | pn_dbc and each term, pn_spread_db, fc_error_pct | phase_noise, phase_noise_stretch, pn_spread, model_agreement |
 | bufloop | AC loop gain of the buffer's self-bias loop | pm_deg | buffer_stability |
-| gneg, coarse_ratio, span | one drawn cell alone (signoff/vco_*.toml) | see above | core_gneg, coarse_on_off, series_span |
+| gneg, coarse_ratio, span | one drawn cell alone (signoff/vco_*.toml) | see above | core_gneg, core_skew, coarse_on_off, coarse_skew, series_span, series_skew |
 | ctrl | Icarus: the band search on the band table at three corners, the registers, and the reset test | failures, reset_unknowns | logic_bench, logic_reset |
 | flow | the control logic through the stock OpenROAD flow, timed at the slow and fast corners | setup_slack_ns, hold_slack_ns, violations | logic_setup, logic_hold, logic_route |
 | search | the whole band search by vco_ctrl with the transistor VCO at typical (`make search`, outside CI) | band, freq_ghz | none |
+| rf-loss | osc and startup again on a copy of the extraction with the RF paths' wiring resistance (bench/rf_paths.txt, `make rf-loss`, outside CI) | the same figures with and without the wiring | none |
 | tail_noise | the tail alone: its output noise current at 1 MHz at tail codes 4 and 7 | noise_t4_pa, noise_t7_pa | none |
 | tail_settle | the tail alone at tail code 7: IREF on at 10 us, EN at 200 us, 20 ms | standby_settle_us, itail_ma, drift_pct, unsettled_pct | none |
 | varactor_cv, tank_ac, buf_tran | block benches used to size the arrays and the buffer, run on the schematic with `signoff sim ... --schematic` | C-V, tank Q per band, buffer drive | none |

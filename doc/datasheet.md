@@ -268,7 +268,7 @@ missed by 0.2 and 1.2 dB at fast_hot and slow_cold; it gates nothing.
 These runs are kept out of CI because of their length, and doc/plots.py does not read them.
 Both simulate the extracted cells. The crossings run (`make crossings`) holds osc, startup,
 trim and tune at five crossings of process, supply, temperature and passives, with the
-specification's limits and an off-switch limit of 1.5 V. Its last run, on commit CI_COMMIT's circuit, passed every row
+specification's limits and an off-switch limit of 1.5 V. Its last run, on commit 4094aeb's circuit, passed every row
 (SIGNOFF PASS crossings, 2140 s for the rows, beside the mismatch run below):
 
 | crossing | span, % of VDD | off stress, V | lowest, GHz | highest, GHz | overlap, % | Kvco ratio | trimmed swing, V | t90, ns |

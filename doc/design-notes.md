@@ -508,7 +508,7 @@ aim is not met, and neither figure is simulated by any row.
 
 bench/rf_paths.txt puts these resistances, lumped for each merged device, into a copy of the
 extracted cells, and `make rf-loss` runs osc and startup on that copy at typical and slow_cold
-(python/masvarel/rf_loss.py). The last run (commit CI_COMMIT's circuit) read:
+(python/masvarel/rf_loss.py). The last run (commit 4094aeb's circuit) read:
 
 | Figure | corner | extraction | with the wiring | shift |
 |---|---|---|---|---|
