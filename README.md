@@ -152,7 +152,18 @@ so moving the trim's target alone cannot give it.
 
 `signoff run` draws the tune bench's six mismatch samples at typical (band_overlap_mismatch
 above). `make mismatch` draws six at slow_cold and at fast_hot with `signoff sim` (outside
-CI). MISMATCH_TEXT
+CI). Its last run, on commit 4094aeb's circuit (beside the crossings run), solved every operating
+point and read all 32 transients of each sample:
+
+| corner | least overlap, % of step | lowest, GHz | highest, GHz | Kvco ratio |
+|---|---|---|---|---|
+| slow_cold, nominal | 36.1 | 4.368 | 5.620 | 1.568 |
+| slow_cold, 6 samples | 35.8 to 36.3 | 4.366 to 4.369 | 5.612 to 5.626 | 1.564 to 1.570 |
+| fast_hot, nominal | 60.9 | 4.476 | 5.476 | 1.356 |
+| fast_hot, 6 samples | 60.5 to 61.1 | 4.473 to 4.479 | 5.468 to 5.481 | 1.356 to 1.359 |
+
+Every sample meets every row. The least overlap of any sample, 35.8% at slow_cold, is over the
+specification's 30% and under the 50% goal.
 
 ### Layout and the drawn cells' own sign-off
 

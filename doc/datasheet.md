@@ -290,14 +290,18 @@ so moving the trim's target alone cannot give it.
 
 The sign-off run draws six mismatch samples of the tune testbench at typical, shown in the
 band_overlap_mismatch row above. `make mismatch` draws six more at slow_cold and at fast_hot.
-Its last run, on the circuit of commit 418bd3e, read:
+Its last run, on commit 4094aeb's circuit (beside the crossings run), solved every operating
+point and read all 32 transients of each sample:
 
-| Corner | Least overlap, % of step | Lowest, GHz | Highest, GHz | Kvco ratio |
+| corner | least overlap, % of step | lowest, GHz | highest, GHz | Kvco ratio |
 |---|---|---|---|---|
-| slow_cold, nominal | 46.6 | 4.360 | 5.658 | 1.643 |
-| slow_cold, 6 samples | 46.3 to 46.6 | 4.358 to 4.362 | 5.645 to 5.665 | 1.637 to 1.647 |
-| fast_hot, nominal | 70.9 | 4.445 | 5.465 | 1.411 |
-| fast_hot, 6 samples | 70.6 to 71.1 | 4.440 to 4.448 | 5.454 to 5.470 | 1.408 to 1.415 |
+| slow_cold, nominal | 36.1 | 4.368 | 5.620 | 1.568 |
+| slow_cold, 6 samples | 35.8 to 36.3 | 4.366 to 4.369 | 5.612 to 5.626 | 1.564 to 1.570 |
+| fast_hot, nominal | 60.9 | 4.476 | 5.476 | 1.356 |
+| fast_hot, 6 samples | 60.5 to 61.1 | 4.473 to 4.479 | 5.468 to 5.481 | 1.356 to 1.359 |
+
+Every sample meets every row. The least overlap of any sample, 35.8% at slow_cold, is over the
+specification's 30% and under the 50% goal.
 
 ## Not met or not run
 
