@@ -83,12 +83,9 @@ hold CTRL at 0.6 V for as long as ctrl_hold is high. ctrl_hold rises on the firs
 search, stays high through the last count, and falls when b holds the result. The hold drives
 CTRL through the loop filter's 1 kOhm and 20 pF, about 20 ns a time constant. A 0.4 V step
 needs 120 ns to come within 1 mV, and HOLD_WAIT = 32 gives 320 ns at 100 MHz (2.7 times
-that). After a band change X and the bias settle in 11.1 ns at slow_cold on the extracted
-cells (startup bench), and BAND_WAIT = 4 gives 40 ns at 100 MHz (3.6 times that). Both margins
-grow at a slower reference. On the present tail, whose legs are switched at their drains, a
-band change leaves the tail's bias alone, and the startup bench reads X settled in 10.9 ns
-(CI runs of commits 418bd3e and 8f61bd8); the wait and the testbench keep the earlier 11.1 ns,
-the larger of the two.
+that). After a band change X settles in 11.1 ns at slow_cold on the extracted cells (startup
+bench, `signoff sim` on commit 4094aeb's circuit, 11.05 ns), and BAND_WAIT = 4 gives 40 ns at
+100 MHz (3.6 times that). Both margins grow at a slower reference.
 
 ### Clock crossing
 
@@ -139,8 +136,8 @@ an output that is not 0.
 Both run with `make ctrl`, which is `signoff sim signoff/masvarel.toml ctrl --out build/ctrl`
 (command bench ctrl, tb/ctrl.sh). A run on the band table from the tune bench's extracted
 runs read the figures below. The table is now the model's (Band table, below), and the ctrl
-bench on it read failures = 0 and reset_unknowns = 0, and 109 failures with the logic fault
-applied to a copy.
+bench on it read failures = 0 and reset_unknowns = 0, and 110 failures with the logic fault
+applied to a copy (band table from the model bench on commit b0166ff, `make ctrl`).
 
 | Figure | Value | Row |
 |---|---|---|
@@ -162,9 +159,9 @@ which must print `f_bNN_c0p2_ghz` and `f_bNN_c1p0_ghz` for bands 00 to 15. A mis
 a garbled line or a value that is not a positive number stops the generator, and the old
 table stays. `make band-table` reads the model bench's logs from the last whole run
 (build/signoff/masvarel/spec/model/CORNER/command.log). The committed table holds the model's
-frequencies from the model bench's runs in the clean-clone CI run of commit 418bd3e, the
-first with the tail's legs switched at their drains, its three logs copied to build/model_logs
-before the generator read them. To take
+frequencies from `signoff sim signoff/masvarel.toml model --corner typical,slow_cold,fast_hot`
+on commit b0166ff, the first run on the re-centred extraction, and its header names that run.
+To take
 other logs, give them on the command line:
 
 ```
@@ -215,4 +212,4 @@ minutes on two cores) each read:
 
 tests/faults/search_compare.patch turns the last compare of the search round, so that the
 neighbour whose count is farther from the target is kept. The ctrl bench catches it through
-logic_bench (112 failures when applied to a copy).
+logic_bench (110 failures when applied to a copy, on the present band table).
