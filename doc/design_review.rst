@@ -215,9 +215,10 @@ test or run that now covers it. Every run named here is part of
        four ngspice runs that start with the bench, beside its AC and .noise runs, each
        writing its output to a file (a pipe read late had held each run until the one before
        it was read).
-     - The README gives the wall time of the last whole CI run: 37 minutes (2197 s, commit
-       5a98412), over the 30 aimed at: 25 minutes for the rows and 11 for the faults, nearly
-       all of it the model fault's three model-bench runs. The case stays open as a miss of
+     - The README gives the wall time of the last whole CI run: 38 minutes (2251 s, commit
+       4094aeb, beside a schematic run on three cores), over the 30 aimed at: 26 minutes for
+       the rows and 10 for the faults, nearly all of it the model fault's three model-bench
+       runs. The case stays open as a miss of
        the aim, with the levers left named in the README (CI time).
    * - R18
      - coverage kept only 37 MHz at ss, 1.08 V, -40 C, bcs, before extraction lowered the

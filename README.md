@@ -81,7 +81,7 @@ signoff/masvarel.toml BENCH --corner CORNER`.
 | coverage_low | lowest frequency, GHz | 4.427 | 4.368 | 4.476 | at most 4.75 | tune | extracted |
 | coverage_high | highest frequency, GHz | 5.549 | 5.620 | 5.476 | at least 5.05 | tune | extracted |
 | band_overlap | least overlap, % of step | 51.0 | 36.1 | 60.9 | at least 30 | tune | extracted |
-| band_overlap_mismatch | least overlap of 6 samples, % of step | OVERLAP_MM | | | at least 30 | tune | extracted |
+| band_overlap_mismatch | least overlap of 6 samples, % of step | 50.7 | | | at least 30 | tune | extracted |
 | kvco_ratio | largest over smallest Kvco | 1.466 | 1.568 | 1.356 | at most 1.8 | tune | extracted |
 | swing_trimmed | differential peak swing, V | 0.583 | 0.595 | 0.582 | 0.54 to 0.66 | trim | extracted |
 | power | supply power with trimmed codes, mW | 3.85 | | | at most 8 at typical | trim | extracted |
@@ -122,7 +122,26 @@ the inductor is 0.776 nH (0.79 nH before), which centres band 8 on 4.90 GHz.
 
 `make schematic` runs osc, tune, startup and trim on the schematics (`signoff sim --schematic`,
 outside CI). A drawn cell's schematic holds no wire loads, since LVS refuses ideal elements,
-and the design is centred on the extraction, so the schematic runs high. SCHEMATIC_TEXT
+and the design is centred on the extraction, so the schematic runs high. Its last run, on commit 4094aeb's circuit
+(beside the clean-clone CI run), read, beside the extraction of the same circuit:
+
+| Figure | corner | schematic | extracted | shift |
+|---|---|---|---|---|
+| band 8 frequency (osc), GHz | typical / slow_cold / fast_hot | 5.256 / 5.269 / 5.236 | 4.904 / 4.891 / 4.910 | -6.7% / -7.2% / -6.2% |
+| lowest frequency, GHz | typical / slow_cold / fast_hot | 4.646 / 4.595 / 4.686 | 4.427 / 4.368 / 4.476 | -219 / -227 / -210 MHz |
+| highest frequency, GHz | typical / slow_cold / fast_hot | 6.127 / 6.259 / 5.991 | 5.549 / 5.620 / 5.476 | -578 / -639 / -515 MHz |
+| least overlap, % of step | typical / slow_cold / fast_hot | 76.9 / 60.2 / 88.3 | 51.0 / 36.1 / 60.9 | -25.9 / -24.1 / -27.4 |
+| Kvco ratio | typical / slow_cold / fast_hot | 1.735 / 1.880 / 1.592 | 1.466 / 1.568 / 1.356 | -0.269 / -0.312 / -0.236 |
+| t90, band 15, tail code 0, ns | typical / slow_cold / fast_hot | 4.67 / 6.63 / 4.26 | 5.12 / 7.37 / 4.71 | +0.45 / +0.74 / +0.45 |
+| swing at band 8, tail code 4 (osc), V | typical / slow_cold / fast_hot | 0.624 / 0.597 / 0.629 | 0.615 / 0.584 / 0.623 | -1.4% / -2.2% / -1.0% |
+
+Extraction takes more from the top of the range than from the bottom: the varactors' gate
+wiring adds fixed capacitance at each X node, which cuts band 0's Kvco, and that lowers the
+Kvco ratio too. On the schematic band 8 lies over 5.05 GHz and the Kvco ratio at slow_cold is
+1.880, over the specification's 1.8; the rows judge the extraction. In the same run the trim at
+slow_cold stopped on an unsettled tester reading (1.559 MHz between its last two 10-period
+windows, against 1 MHz), as it did on the schematic of the previous tail; the extracted trim
+settled at every reading. The cause on the schematic was not looked into.
 
 ### Crossings
 
@@ -208,15 +227,18 @@ probes is labelled on metal.
 Each is a patch that signoff applies to a copy, never a switch in the product:
 
 - tests/faults/inductor_digits.patch (signoff/masvarel.toml): the tank inductor typed as
-  0.876 nH in place of 0.776 nH. Caught by function_typical: FAULT_INDUCTOR
+  0.876 nH in place of 0.776 nH. Caught by function_typical: band 8 at 4.610 GHz at typical in the fault's
+  copy (CI run of commit 4094aeb).
 - tests/faults/coarse_gate_via.patch (signoff/vco_coarse.toml): Via3 and Via4 from Metal3 up
   to D0 on the LSB unit's lower gate line left out, so that its switch gate and its two
   pull-down gates float. Caught by LVS.
 - tests/faults/search_compare.patch (signoff/masvarel.toml): the band search's last compare
   turned round, so that it keeps the neighbouring band farther from the target. Caught by
-  logic_bench: FAULT_SEARCH
+  logic_bench: 110 failures in the fault's copy (CI run of commit 4094aeb).
 - tests/faults/bias_cap_digit.patch (signoff/masvarel.toml): the tail's quiet bias-line MIM
-  typed 8 um square in place of 80 um. Caught by phase_noise: FAULT_BIAS
+  typed 8 um square in place of 80 um. Caught by phase_noise: in the fault's copy it read
+  -102.8, -108.5 and -101.3 dBc/Hz at typical, slow_cold and fast_hot (CI run of commit
+  4094aeb), against -106.
 - tests/faults/tail_leg_width.patch, a listed miss with no [[fault]] entry, listed in
   signoff/pending: one always-on tail leg typed as 140 um wide in place of 14 um. On the
   previous tail (70 um for 7 um) it read model_agreement 1.534% at typical and 3.555% at
@@ -226,7 +248,14 @@ Each is a patch that signoff applies to a copy, never a switch in the product:
 
 ### Verdict
 
-VERDICT_TEXT
+The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit 4094aeb
+(`.ci/run` with an empty HOME), reads SIGNOFF PASS: every row above is met at its corners on
+the true extraction, each of its three planted faults is caught, and signoff/pending holds only
+the listed model fault, which no check runs. The drawn cells' own configurations read SIGNOFF
+PASS in the same run. The stretch row for phase noise is printed and gates nothing. Two aims
+that no row judges are missed: all RF wiring at most 5% of the tank's loss (10.4% at band 15,
+with the varactor well as much again), and 20 mV of trimmed-swing margin at every crossing
+(1.9 mV at ss, 1.08 V, 85 C).
 
 ## Running it
 
@@ -258,43 +287,21 @@ configuration in signoff/.
 ## CI time
 
 CI aims at 30 minutes on 8 cores and does not reach it. The last whole CI run, `.ci/run` on a
-clean clone of commit 5a98412, took 37 minutes (2197 s) on 8 cores with nothing beside it:
-1509 s for the rows of signoff/masvarel.toml and 656 s for its three faults, run side by
-side, nearly all of it the model fault's. The CI run of commit 8f61bd8 took 41 minutes
-(2452 s) with `make search` running beside it on one core: 1712 s for the rows and 705 s for
-the faults, and the job times below are from that run. Both read the same figures for every
-row as the CI run of commit 418bd3e, which took 62 minutes (3740 s: 2056 s for the rows and
-1644 s for the faults) because the model bench's four transient runs were
-each held by an unread pipe (design notes, Model bench's workers held by their pipes). One
-extracted transient takes 19 s of CPU for 15 ns at typical and 25 s for 22 ns at slow_cold
-(tune bench, measured once on an earlier commit). Each ngspice run uses one thread, signoff
-runs up to eight jobs at once, and the model bench runs up to five ngspice runs of its own.
-The budget, as wall time of each job in the CI run of commit 8f61bd8, with the jobs sharing
-the cores:
+clean clone of commit 4094aeb, took 38 minutes (2251 s) on 8 cores, beside the end of the
+mismatch run and the schematic run on three cores: 1557 s for the rows of
+signoff/masvarel.toml and 629 s for its three faults, nearly all of it the model fault's. The
+tests, drawing, extraction and merge check take under a minute, and the drawn cells' own
+configurations 20 s together. The earlier CI run of commit 5a98412 took 37 minutes (2197 s)
+with nothing beside it.
 
-| Job | Runs | Wall time a run | Note |
-|---|---|---|---|
-| make test, make layout extracted cosim | 1 | under a minute in all | |
-| osc | 3 corners, 72 ns through the control logic | 2.9 to 3.7 min | |
-| tune | 3 corners and 6 mismatch samples at typical | 12.1 to 17.0 min | 17.0 at slow_cold, 16.4 for the last sample |
-| trim | 3 corners, 10 or 11 transients each, one after another | 6.0 to 9.7 min | |
-| startup | slow_cold | 5.2 min | |
-| model | 3 corners: AC, held and .noise runs on one worker beside 32 transients on four, then 2 | 9.9 to 11.3 min | |
-| bufloop | 3 corners, AC | under 1 s | |
-| ctrl | Icarus, once | 53 s | |
-| flow | once, two cores | 5.0 min | |
-| fault inductor_digits | osc at typical | 3.9 min | beside the other faults |
-| fault bias_cap_digit | model at 3 corners | 11.7 min | beside the other faults |
-| fault search_compare | ctrl | 35 s | beside the other faults |
-| vco_core, vco_coarse, vco_series | DRC, LVS, extraction and one AC bench each | 9 to 14 s, from the checks' own times | |
-
-The rows start in the specification's order, up to eight at once. The three osc runs and the
-nine tune runs fill the first slots, so the last tune runs wait for the first to end, and the
-model bench starts 16 minutes in: the rows took 28.5 minutes in that run (25 in the run of
-5a98412). The faults add 11 to 12 minutes, nearly all the model fault's. Every model row comes from the one model bench, so no model
-figure is cheaper for that fault to aim at. The levers left are the transients' length, set
-by the read window's settling (15 ns, 22 ns at 1.08 V), and the model's 32 transistor
-transients, which repeat the tune bench's because benches share no results.
+Each ngspice run uses one thread, signoff runs up to eight jobs at once, and the model bench
+runs up to five ngspice runs of its own. The rows start in the specification's order, up to
+eight at once. The three osc runs and the nine tune runs fill the first slots, so the last
+tune runs wait for the first to end, and the model bench starts late. Every model row comes
+from the one model bench, so no model figure is cheaper for the model fault to aim at. The
+levers left are the transients' length, set by the read window's settling (15 ns, 22 ns at
+1.08 V), and the model's 32 transistor transients, which repeat the tune bench's because
+benches share no results.
 
 ## Benches
 
