@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUMMED = ("w", "as", "ad", "ps", "pd")
+SIZES = ("as", "ad", "ps", "pd")
 KEPT = ("pre_layout",)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -31,7 +31,7 @@ def merge(lines):
         params = dict(word.split("=", 1) for word in words[6:])
         if "l" not in params or "w" not in params:
             raise ValueError(f"device without w or l: {line}")
-        unknown = sorted(set(params) - set(SUMMED) - set(KEPT) - {"l", "w"})
+        unknown = sorted(set(params) - set(SIZES) - set(KEPT) - {"l", "w"})
         if unknown:
             raise ValueError(f"device with {', '.join(unknown)}, which a merge would drop: {line}")
         key = (model, gate, bulk, params["l"], value(params["w"]), tuple(sorted((drain, source))))
