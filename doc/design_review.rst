@@ -245,7 +245,7 @@ test or run that now covers it. Every run named here is part of
        capacitance extraction cannot see.
      - high
      - Via arrays from the kit's generator, wide straps and full contact rows in all three
-       cells. All wiring is counted at 4.5% of the tank's loss at band 0 and 10.4% at band 15,
+       cells. All wiring is counted at 4.6% of the tank's loss at band 0 and 10.4% at band 15,
        over the 5% aimed at, mostly the coarse units and their tank columns, whose contacts
        and vias cost on/off ratio (design notes, RF path resistance). Open as a miss of the
        aim.

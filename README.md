@@ -215,7 +215,7 @@ five-finger switches, so that each side holds one outer strip, and the MSB's uni
 the centre; the series units mirrored about the differential axis, and the varactors in an
 isolated p-well (nBuLay under, an NWell ring to VDD) with a CTRL p-tap strip beside every row.
 Every RF path is drawn with via arrays and full contact rows, and its residual resistance is
-counted in the design notes (RF path resistance): all wiring is 4.5% of the tank's loss at
+counted in the design notes (RF path resistance): all wiring is 4.6% of the tank's loss at
 band 0 and 10.4% at band 15, over the 5% aimed at, and the varactor well adds as much again at
 band 15. No row simulates it. `make rf-loss` puts those resistances into a copy of the
 extraction: at slow_cold the swing at band 8 falls from 0.584 to 0.537 V and t90 in band 15

@@ -321,7 +321,7 @@ wiring resistance, and the listed-miss fault tests/faults/tail_leg_width.patch. 
 current is not a figure of any testbench.
 
 Aims that no row judges and that are missed: all RF wiring at most 5% of the tank's loss (it
-is 4.5% at band 0 and 10.4% at band 15, and the varactors' well adds as much again at band
+is 4.6% at band 0 and 10.4% at band 15, and the varactors' well adds as much again at band
 15, design notes, RF path resistance), 20 mV of trimmed-swing margin at every crossing
 (1.9 mV at ss, 1.08 V, 85 C, above), and a least overlap of 50% (36.1% at slow_cold).
 

@@ -499,7 +499,7 @@ typical (Rp 213 Ohm, model bench), at 4.9 GHz unless a column says otherwise.
 | wiring in all | | 0.21 | 0.49 | 10.4 |
 | varactor well, under the gate to the CTRL strips | 5.4 | 0.34 | 0.49 | 10.4 |
 
-All wiring together is 4.5% of the tank's loss at band 0 and 10.4% at band 15, against the 5%
+All wiring together is 4.6% of the tank's loss at band 0 and 10.4% at band 15, against the 5%
 aimed at, and the varactor well adds as much again at band 15 even with a tap strip beside every
 row. The coarse units and their tank columns are most of the wiring, and their cost is the
 on/off ratio, since every extra contact and via column couples A to B (the list above). The
