@@ -50,8 +50,8 @@ test or run that now covers it. Every run named here is part of
      - Pull devices are long and narrow (at least 150 kOhm), the core L is 0.3 um (NMOS) and
        0.2 um (PMOS), and the tail unit was set from the first AC tank run.
      - The model bench reads the tank's loss from AC runs in every band at both ends of CTRL
-       and prints Q and Rp at the trimmed codes (Q 8.62, 8.87 and 8.71 and Rp 208, 214 and
-       210 Ohm at typical, slow_cold and fast_hot in the CI run of commit 4094aeb, below the
+       and prints Q and Rp at the trimmed codes (Q 8.71, 8.87 and 8.62 and Rp 210, 214 and
+       208 Ohm at typical, slow_cold and fast_hot in the CI run of commit 4094aeb, below the
        plan's 9.1 and 280 Ohm, as the design notes record); the trim bench prints the chosen
        tail code at every corner.
    * - R4

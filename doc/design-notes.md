@@ -482,8 +482,9 @@ Each path's residual series resistance is counted from the drawn geometry with t
 figures (9 Ohm a Via1 to Via4 cut, 2.2 Ohm a TopVia1, 17 Ohm a diffusion contact, 15 Ohm a
 poly contact, 110, 88 and 18 mOhm a square for Metal1, Metal2 to Metal5 and TopMetal1, 3 kOhm a
 square of isolated p-well). A resistance R in series with a capacitance C at the tank adds a
-parallel conductance of (2 pi f C)^2 R. The shares are of 4.7 mS, the tank's loss at band 8 at
-typical (Rp 213 Ohm, model bench), at 4.9 GHz unless a column says otherwise.
+parallel conductance of (2 pi f C)^2 R. The shares are of 4.7 mS, the tank's loss at the trimmed
+band (Rp 208 to 214 Ohm over the corners in the model bench), at 4.9 GHz unless a column says
+otherwise.
 
 | Path | R, Ohm | band 0, mS | band 15, mS | band 15, % |
 |---|---|---|---|---|
