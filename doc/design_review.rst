@@ -216,9 +216,9 @@ test or run that now covers it. Every run named here is part of
        writing its output to a file (a pipe read late had held each run until the one before
        it was read).
      - The README gives the wall time of the last whole CI run: 38 minutes (2251 s, commit
-       4094aeb, beside a schematic run on three cores), over the 30 aimed at: 26 minutes for
-       the rows and 10 for the faults, nearly all of it the model fault's three model-bench
-       runs. The case stays open as a miss of
+       4094aeb, beside a schematic run on three cores), and 33 minutes (2005 s, commit 0769a15)
+       with nothing beside it, over the 30 aimed at: 22 minutes for the rows and 10 for the
+       faults, nearly all of it the model fault's three model-bench runs. The case stays open as a miss of
        the aim, with the levers left named in the README (CI time).
    * - R18
      - coverage kept only 37 MHz at ss, 1.08 V, -40 C, bcs, before extraction lowered the

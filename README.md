@@ -291,8 +291,10 @@ clean clone of commit 4094aeb, took 38 minutes (2251 s) on 8 cores, beside the e
 mismatch run and the schematic run on three cores: 1557 s for the rows of
 signoff/masvarel.toml and 629 s for its three faults, nearly all of it the model fault's. The
 tests, drawing, extraction and merge check take under a minute, and the drawn cells' own
-configurations 20 s together. The earlier CI run of commit 5a98412 took 37 minutes (2197 s)
-with nothing beside it.
+configurations 20 s together. The clean-clone CI run of commit 0769a15, which differs from
+4094aeb only in documents and a name in the finger merge, took 33 minutes (2005 s) with nothing
+beside it (1337 s for the rows and 598 s for the faults) and read the same figure for every
+row.
 
 Each ngspice run uses one thread, signoff runs up to eight jobs at once, and the model bench
 runs up to five ngspice runs of its own. The rows start in the specification's order, up to
