@@ -125,17 +125,20 @@ def rerun(folder, target, rules):
     if run.returncode != 0:
         raise RuleError(f"ngspice failed in {target}: see run.log")
 
-    # read the figures with the bench's own post-processing
-    vdd = re.search(r"^\.param vdd=([0-9.eE+-]+)", (target / "run.sp").read_text(), re.M)
+    return added, post(target, folder.parent.name)
+
+
+def post(folder, bench):
+    # read a run's figures with the bench's own post-processing, at the run's own supply
+    vdd = re.search(r"^\.param vdd=([0-9.eE+-]+)", (folder / "run.sp").read_text(), re.M)
     if vdd is None:
-        raise RuleError(f"{target}/run.sp sets no vdd")
-    bench = folder.parent.name
-    post = subprocess.run([sys.executable, str(ROOT / "python/masvarel/post.py"), bench], cwd=ROOT,
-                          capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(target), SIGNOFF_VDD=vdd.group(1)))
-    if post.returncode != 0:
-        raise RuleError(f"post-processing of {target} failed: {post.stderr.strip()}")
-    return added, figures(post.stdout)
+        raise RuleError(f"{folder}/run.sp sets no vdd")
+    result = subprocess.run([sys.executable, str(ROOT / "python/masvarel/post.py"), bench], cwd=ROOT,
+                            capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd.group(1)))
+    if result.returncode != 0:
+        raise RuleError(f"post-processing of {folder} failed: {result.stderr.strip()}")
+    return figures(result.stdout)
 
 
 def figures(text):
@@ -161,11 +164,7 @@ def main(argv):
     for folder in folders:
         bench, corner = folder.parent.name, folder.name
         print(f"rf_loss: {bench} at {corner}, with the wiring resistance", flush=True)
-        base = figures(subprocess.run([sys.executable, str(ROOT / "python/masvarel/post.py"), bench], cwd=ROOT,
-                                      capture_output=True, text=True,
-                                      env=dict(os.environ, SIGNOFF_DIR=str(folder),
-                                               SIGNOFF_VDD=re.search(r"^\.param vdd=([0-9.eE+-]+)",
-                                                                     (folder / "run.sp").read_text(), re.M).group(1))).stdout)
+        base = post(folder, bench)
         added, loss = rerun(folder, out / bench / corner, rules)
         print(f"  {added} resistors")
         for name in sorted(base):
