@@ -22,13 +22,13 @@ save @n.xdut.xtail.xml1.nsg13_lv_nmos[ids] @n.xdut.xtail.xml2.nsg13_lv_nmos[ids]
 save @n.xdut.xtail.xml4.nsg13_lv_nmos[ids] @n.xdut.xtail.xml5.nsg13_lv_nmos[ids] @n.xdut.xtail.xml6.nsg13_lv_nmos[ids]
 save @n.xdut.xtail.xml7.nsg13_lv_nmos[ids] @n.xdut.xtail.xml8.nsg13_lv_nmos[ids] @n.xdut.xtail.xml9.nsg13_lv_nmos[ids]
 save @n.xdut.xtail.xml10.nsg13_lv_nmos[ids] @n.xdut.xtail.xml11.nsg13_lv_nmos[ids] @n.xdut.xtail.xml12.nsg13_lv_nmos[ids]
-save @n.xdut.xtail.xml13.nsg13_lv_nmos[ids] @n.xdut.xtail.xml14.nsg13_lv_nmos[ids] @n.xdut.xtail.xml15.nsg13_lv_nmos[ids]
+save @n.xdut.xtail.xml13.nsg13_lv_nmos[ids] @n.xdut.xtail.xml14.nsg13_lv_nmos[ids]
 save @n.xdut.xtail.xmlb1.nsg13_lv_nmos[ids] @n.xdut.xtail.xmlb2.nsg13_lv_nmos[ids] @n.xdut.xtail.xmlb3.nsg13_lv_nmos[ids] @n.xdut.xtail.xmlb4.nsg13_lv_nmos[ids] @n.xdut.xtail.xmlb5.nsg13_lv_nmos[ids] @n.xdut.xtail.xmlb6.nsg13_lv_nmos[ids] @n.xdut.xtail.xmlb7.nsg13_lv_nmos[ids] @n.xdut.xtail.xmlb8.nsg13_lv_nmos[ids]
 save @n.xdut.xtail.xmlb9.nsg13_lv_nmos[ids] @n.xdut.xtail.xmlb10.nsg13_lv_nmos[ids] @n.xdut.xtail.xmlb11.nsg13_lv_nmos[ids] @n.xdut.xtail.xmlb12.nsg13_lv_nmos[ids]
 tran 4p 72.1n 0 4p
 
 * sum the tail legs and take the off-switch terminal stress
-let itail = @n.xdut.xtail.xml1.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml2.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml3.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml4.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml5.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml6.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml7.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml8.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml9.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml10.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml11.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml12.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml13.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml14.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml15.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb1.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb2.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb3.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb4.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb5.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb6.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb7.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb8.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb9.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb10.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb11.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb12.nsg13_lv_nmos[ids]
+let itail = @n.xdut.xtail.xml1.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml2.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml3.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml4.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml5.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml6.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml7.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml8.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml9.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml10.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml11.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml12.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml13.nsg13_lv_nmos[ids] + @n.xdut.xtail.xml14.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb1.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb2.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb3.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb4.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb5.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb6.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb7.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb8.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb9.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb10.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb11.nsg13_lv_nmos[ids] + @n.xdut.xtail.xmlb12.nsg13_lv_nmos[ids]
 let xp = v(xdut.xseries.xp)
 let xn = v(xdut.xseries.xn)
 let stress_coarse_a = v(xdut.xcoarse.sa0) - v(xdut.xcoarse.d0)

@@ -10,11 +10,11 @@ VDD vdd 0 {vdd}
 XCORE lp ln tail vdd 0 vco_core
 LHOLD lp ln 1
 
-* tail: the eight always-on units, 0.94 mA at 0.15 V with 1.5 kOhm of output resistance
-* The tail schematic's always-on legs measured 1.1 to 1.7 kOhm between 0.25 and 0.5 V at tt, ss and ff.
+* tail: the ten always-on units, 1.18 mA at 0.15 V with 1.2 kOhm of output resistance
+* Eight of the tail schematic's always-on legs measured 1.1 to 1.7 kOhm between 0.25 and 0.5 V at tt, ss and ff.
 VSENSE tail tailsrc 0
-ITAIL tailsrc 0 dc 0.84m
-RTAIL tailsrc 0 1.5k
+ITAIL tailsrc 0 dc 1.055m
+RTAIL tailsrc 0 1.2k
 
 * probe currents into each tank node
 IPROBEP 0 lp dc 0 ac 1

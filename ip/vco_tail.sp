@@ -1,7 +1,16 @@
 * Tail mirror with trim and enable
 .subckt vco_tail TAIL IREF EN T0 T1 T2 VDD VSS
-* reference diode at 100 uA
-XMD IREF IREF VSS VSS sg13_lv_nmos w=10u l=0.6u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u  $ 0.71 of a leg: about 146 uA a unit, tail code 4 near 0.6 V at typical
+* reference diode, about 80 uA of IREF after the two sinks below
+XMD IREF IREF VSS VSS sg13_lv_nmos w=8.2u l=0.6u ng=1 as=2.79p ad=2.79p ps=17.1u pd=17.1u  $ 0.59 of a leg: about 146 uA a unit, tail code 4 near 0.6 V at typical
+
+* compensate the reference for supply and temperature
+* From 1.08 to 1.32 V the legs' drains follow VDD and their current rose 11%, while from -40 to 85 C
+* the tank's loss took about 11% of the swing at a fixed current. These sinks take a share of IREF
+* that rises with VDD and falls with temperature, so the swing trimmed at 27 C and 1.2 V holds.
+XMBL IREF VDD VSS VSS sg13_lv_nmos w=0.5u l=3.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ triode, about 16 uA at typical, falls hot with mobility
+XMVU VDD VDD VDIV VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ two long diodes hold VDIV near VDD / 2 on a fraction of a microamp
+XMVL VDIV VDIV VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMBV IREF VDIV VSS VSS sg13_lv_nmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ near threshold, about 7 uA at typical, rises steeply with VDD
 
 * boost line filter: tau = C / gm_diode near 1.2 ns with the boost legs' gates included
 XCB IREF VSS cap_cmim w=24u l=24u
@@ -9,8 +18,8 @@ XCB IREF VSS cap_cmim w=24u l=24u
 * enable and trim decode: leg k is on when EN and Tk are both high
 XMI1 ENB EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMI2 ENB EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMI3 EN8 ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the 144 um drain switch within 0.5 ns
-XMI4 EN8 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMI3 ENA ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the 180 um drain switch within 0.5 ns
+XMI4 ENA ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMA01 NK0 EN MK0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA02 MK0 T0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA03 NK0 EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -38,41 +47,41 @@ XMA26 EK2 NK2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMRF BL VSS IREF VDD sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak inversion: high resistance, spread over the corners
 XCQ BL VSS cap_cmim w=80u l=80u  $ 9.6 pF
 XMRB1 BL ENB IREF VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small, so opening it at EN moves BL little
-XMRB2 BL EN8 IREF VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRB2 BL ENA IREF VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * kick compensation
 * When a group's drains rise from VSS at EN, its legs' channel charge kicks BL up by about 10% of
 * the tail current, which XMRF would take milliseconds to drain. Each group's decode output falls
 * at that moment, and a MIM sized with the group's gate area takes the charge back.
-XCC8 BL ENB cap_cmim w=5.9u l=5.9u
-XCC4 BL NK2 cap_cmim w=4.2u l=4.2u
-XCC2 BL NK1 cap_cmim w=3u l=3u
-XCC1 BL NK0 cap_cmim w=2.1u l=2.1u
+XCCA BL ENB cap_cmim w=6.6u l=6.6u
+XCC2 BL NK2 cap_cmim w=3u l=3u
+XCC1 BL NK1 cap_cmim w=2.1u l=2.1u
+XCC0 BL NK0 cap_cmim w=1.5u l=1.5u
 
 * drain switches: enable and trim connect leg groups to TAIL while the gates stay biased
 * Each drops about 13 mV at its group current at slow_cold, where the legs have least headroom.
-XMS8 TAIL EN8 D8 VSS sg13_lv_nmos w=144u l=0.13u ng=24 as=26.52p ad=24.48p ps=20.84u pd=8.16u
-XMS4 TAIL EK2 D4 VSS sg13_lv_nmos w=72u l=0.13u ng=12 as=14.28p ad=12.24p ps=16.76u pd=4.08u
-XMS2 TAIL EK1 D2 VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=14.72u pd=2.04u
-XMS1 TAIL EK0 D1 VSS sg13_lv_nmos w=18u l=0.13u ng=3 as=4.08p ad=4.08p ps=13.36u pd=7.36u
+XMSA TAIL ENA DA VSS sg13_lv_nmos w=180u l=0.13u ng=30 as=32.64p ad=30.6p ps=22.2u pd=10.2u
+XMS2 TAIL EK2 D2 VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=14.72u pd=2.04u
+XMS1 TAIL EK1 D1 VSS sg13_lv_nmos w=18u l=0.13u ng=3 as=4.08p ad=4.08p ps=13.36u pd=7.36u
+XMS0 TAIL EK0 D0 VSS sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
-* legs of 8, 4, 2 and 1 units, each unit its own instance for mismatch
+* legs of 10, 2, 1 and 1/2 units, each unit its own instance for mismatch
 * 14/0.6 um: four times the gate area of 7/0.3 um for less than half the 1 MHz noise, same V_DS(sat).
-XML1 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML2 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML3 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML4 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML5 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML6 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML7 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML8 D8 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML9 D4 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML10 D4 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML11 D4 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML12 D4 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML13 D2 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML14 D2 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XML15 D1 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+* A trim step of half a unit, 4% of the swing, leaves room for the drift over supply and temperature.
+XML1 DA BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML2 DA BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML3 DA BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML4 DA BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML5 DA BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML6 DA BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML7 DA BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML8 DA BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML9 DA BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML10 DA BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML11 D2 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML12 D2 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML13 D1 BL VSS VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XML14 D0 BL VSS VSS sg13_lv_nmos w=7u l=0.6u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 
 * boost the start
 * Band 15 at tail code 0 grew too slowly for 20 ns at ss, 1.08 V, 85 C on the extracted tank. Twelve more

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from masvarel.trim import Reading, TrimError, pick_band, pick_tail, read_table, trim
+from masvarel.trim import PRODUCTION_SWING, Reading, TrimError, pick_band, pick_tail, read_table, trim
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -78,6 +78,13 @@ def test_missing_reading():
 def test_tail_closest_either_side():
     assert pick_tail(table("trim_nominal"), 8)[0] == 5
     assert pick_tail(table("trim_slow"), 5)[0] == 4
+
+
+def test_tail_follows_target():
+    assert pick_tail(table("trim_nominal"), 8, target_v=0.65)[0] == 5
+    assert pick_tail(table("trim_nominal"), 8, target_v=0.66)[0] == 6
+    assert pick_tail(table("trim_nominal"), 8, target_v=PRODUCTION_SWING)[0] == 5
+    assert 0.6 < PRODUCTION_SWING < 0.66
 
 
 def test_tail_out_of_range():

@@ -8,6 +8,11 @@ from pathlib import Path
 CTRL_LOW = 0.2
 CTRL_MID = 0.6
 CTRL_HIGH = 1.0
+
+# aim above 0.6 V at the tester's 27 C and 1.2 V
+# Over the supply and temperature range a trimmed part's swing falls by up to 6% (hot at 1.08 V)
+# and rises by less than 1%, so 0.62 V centres it in the 0.54 to 0.66 V window.
+PRODUCTION_SWING = 0.62
 TABLE_COLUMNS = ("band", "tail", "ctrl", "freq_ghz", "swing_v")
 
 

@@ -17,7 +17,7 @@ TESTER_VDD = 1.2
 ENABLE = 0.1e-9
 TESTER_STOP = "15.1n"  # settled at the tester's 27 C and 1.2 V on every process corner, as in the tune bench
 PART_STOP = "22.1n"  # the 1.08 V corners settle by 21 ns, as in the osc bench
-LEGS = " ".join([f"@n.xdut.xtail.xml{k}.nsg13_lv_nmos[ids]" for k in range(1, 16)] + [f"@n.xdut.xtail.xmlb{k}.nsg13_lv_nmos[ids]" for k in range(1, 13)])
+LEGS = " ".join([f"@n.xdut.xtail.xml{k}.nsg13_lv_nmos[ids]" for k in range(1, 15)] + [f"@n.xdut.xtail.xmlb{k}.nsg13_lv_nmos[ids]" for k in range(1, 13)])
 TAIL_SUM = " + ".join(LEGS.split())
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -111,7 +111,7 @@ def main():
         frequency, swing, _, _ = tester.run(band, tail, ctrl)
         return trim.Reading(frequency, swing)
 
-    result = trim.trim(read)
+    result = trim.trim(read, target_v=trim.PRODUCTION_SWING)
     print(f"band = {result.band}")
     print(f"tail = {result.tail}")
     print(f"reads = {result.reads}")
