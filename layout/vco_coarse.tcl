@@ -231,9 +231,11 @@ set vp [device vco_coarse_offdiode sg13_lv_pmos [concat [list w $offdiode_w l $o
 lassign [dict get $sw D0] strip0
 lassign [dict get $sw S1] strip1
 set strip_pitch [expr {$strip1 - $strip0}]
+set outer_strip [expr {abs($strip0)}]
 lassign [dict get $sw G] - switch_gate_y
 set switch_gate_y [expr {-abs($switch_gate_y)}]
 set plate_gap 0.12
+set plate_back 0.45
 # keep the plates 0.24 um clear of the drive via stack's Metal3 pad on the lower gate bus
 set plate_end [expr {-$switch_gate_y - 0.2 - 0.24}]
 set plate_half [expr {($switch_fingers - 1) * $strip_pitch / 2.0 + 0.13}]
@@ -252,22 +254,32 @@ for {set k 0} {$k <= $switch_fingers} {incr k} {
     erase m1
     rect ndiff [expr {$x - 0.08}] -0.3 [expr {$x + 0.08}] 0.3
 
-    # contact the strip over its own half and stack one via column on it
-    # A Metal2 plate over the switch, or strip metal widened for two via columns, halves the
-    # via resistance but costs 0.09 to 0.13 of on/off ratio at fast_hot.
+    # contact the strip over its own half, with one Via1 column and two Via2 columns
+    # Metal2 is widened for the second Via2 column only past the plates' set-back (0.036 of
+    # on/off ratio at fast_hot). Metal1 widened the same way for Via1 cost 0.075.
     set side [expr {$k % 2 ? 1 : -1}]
     if {$side < 0} { lappend a_strips $x } else { lappend b_strips $x }
     rect ndc [expr {$x - 0.08}] [expr {-$side * $plate_gap}] [expr {$x + 0.08}] [expr {-$side * $contact_end}]
     rect metal1 [expr {$x - 0.13}] [expr {-$side * $plate_gap}] [expr {$x + 0.13}] [expr {-$side * $contact_end}]
     rect via1 [expr {$x - 0.1}] [expr {-$side * ($plate_gap + 0.05)}] [expr {$x + 0.1}] [expr {-$side * ($plate_end - 0.05)}]
     rect metal2 [expr {$x - 0.1}] [expr {-$side * $plate_gap}] [expr {$x + 0.1}] [expr {-$side * $plate_end}]
-    rect via2 [expr {$x - 0.1}] [expr {-$side * ($plate_gap + 0.05)}] [expr {$x + 0.1}] [expr {-$side * ($plate_end - 0.05)}]
+    rect metal2 [expr {$x - 0.305}] [expr {-$side * $plate_back}] [expr {$x + 0.305}] [expr {-$side * $plate_end}]
+    rect via2 [expr {$x - 0.1}] [expr {-$side * ($plate_gap + 0.05)}] [expr {$x + 0.1}] [expr {-$side * ($plate_back - 0.01)}]
+    foreach dx {-0.205 0.205} {
+        rect via2 [expr {$x + $dx - 0.1}] [expr {-$side * ($plate_back + 0.1)}] [expr {$x + $dx + 0.1}] [expr {-$side * ($plate_end - 0.05)}]
+    }
 }
 
 # join each side's strips with a Metal3 plate
+# The plates stay back from the centre line except over their own via columns, where A's and
+# B's plates would otherwise face each other end to end across the whole switch.
 foreach side {-1 1} {
     set xc [expr {$side * $strip_pitch / 2.0}]
-    rect metal3 [expr {$xc - $plate_half}] [expr {-$side * $plate_gap}] [expr {$xc + $plate_half}] [expr {-$side * $plate_end}]
+    rect metal3 [expr {$xc - $plate_half}] [expr {-$side * $plate_back}] [expr {$xc + $plate_half}] [expr {-$side * $plate_end}]
+}
+foreach x [concat $a_strips $b_strips] {
+    set side [expr {[lsearch $a_strips $x] >= 0 ? -1 : 1}]
+    rect metal3 [expr {$x - 0.1}] [expr {-$side * $plate_gap}] [expr {$x + 0.1}] [expr {-$side * $plate_back}]
 }
 puts "vco_coarse: devices generated"
 
@@ -293,20 +305,21 @@ set gate_y 3.5
 
 # land each switch node's strap on TopMetal1 between the spine and the drive buses
 # The landing keeps 2 um from the outer drive bus. At 0.24 um its coupling to that bus cost
-# 0.08 of on/off ratio at fast_hot. It stops 0.56 um below the pull-up's ring, since a fourth
-# row of cuts cost 0.02.
+# 0.08 of on/off ratio at fast_hot. It stops 0.56 um below the pull-up's ring and reaches
+# 1.6 um past the centre line, where its own side has no other metal.
 set bus_edge 0
 dict for {bit x} $bus_x { set bus_edge [expr {max($bus_edge, abs($x))}] }
 set landing_top 1.6
+set landing_bottom -1.6
 set landing_outer [expr {-$spine_x + 0.16}]
 set landing_inner [expr {$bus_edge + 2.5}]
-via_array vco_coarse_landing 3 6 [expr {$landing_outer - $landing_inner}] [expr {$landing_top - $plate_gap}]
+via_array vco_coarse_landing 3 6 [expr {$landing_outer - $landing_inner}] [expr {$landing_top - $landing_bottom}]
 load vco_coarse
 
 # draw one switched unit, MIMs on both sides and the switch on the axis
 proc unit {y bit} {
     global sw pd pu cu pd_x pd_y pu_x pu_y spine_x cap_x gate_y bus_x voff_x switch_gate_y
-    global plate_gap plate_end plate_reach landing_top landing_outer landing_inner
+    global plate_gap plate_back outer_strip plate_end plate_reach landing_top landing_bottom landing_outer landing_inner
     place vco_coarse_switch 0 $y
     foreach side {-1 1} {
         set flip [expr {$side > 0}]
@@ -330,8 +343,10 @@ proc unit {y bit} {
         rect metal1 $ring_in [expr {$yd - 0.08}] [expr {$side * [ring $sw x2]}] [expr {$yd + 0.08}]
 
         # strap the switch node out to its spine, A above the centre line and B below
-        rect metal3 [expr {-$side * $plate_reach}] [expr {$y - $side * $plate_gap}] \
+        rect metal3 [expr {-$side * $plate_reach}] [expr {$y - $side * $plate_back}] \
             [expr {$side * $landing_outer}] [expr {$y - $side * $landing_top}]
+        rect metal3 [expr {$side * ($outer_strip - 0.1)}] [expr {$y - $side * $plate_gap}] \
+            [expr {$side * $landing_outer}] [expr {$y - $side * $plate_back}]
         set dy [escape $pd D $xd $yd $flip $xs 1]
         set uy [escape $pu D $xu $yu $flip $xs 1]
         stack $xs $dy 2 3
@@ -339,9 +354,9 @@ proc unit {y bit} {
         vwire metal3 $xs [expr {$dy - 0.2}] [expr {$uy + 0.2}] 0.32
 
         # bring the MIM top plate down to the strap
-        set landing_y [expr {$y - $side * ($plate_gap + $landing_top) / 2.0}]
+        set landing_y [expr {$y - $side * ($landing_bottom + $landing_top) / 2.0}]
         place vco_coarse_landing [expr {$side * ($landing_outer + $landing_inner) / 2.0}] $landing_y
-        rect metal6 [expr {$xc - $side * ([edge $cu x2] - 0.8)}] [expr {$y + $side * 0.85}] \
+        rect metal6 [expr {$xc - $side * ([edge $cu x2] - 0.8)}] [expr {$y - $side * ($landing_bottom - 0.3)}] \
             [expr {$side * $landing_inner}] [expr {$y - $side * ($landing_top + 0.4)}]
 
         # join the pull-down gate to the switch gate's lower bus on Metal2
@@ -418,6 +433,22 @@ foreach side {-1 1} {
     rect metal5 $edge_x $base_low [expr {$edge_x + $side * 2.0}] $unit_low
     rect metal5 $edge_x $unit_high [expr {$edge_x + $side * 2.0}] $base_high
 }
+
+# run a TopMetal1 rail along the outer edge of each column, over the middle rows only
+# The column's current falls off away from the tap, so most of its loss is in the middle rows.
+# Each um of rail adds about 0.1 fF to LP or LN with every unit on, which sets its length.
+set column_out [expr {-$cap_x + [edge $cu x2]}]
+set rail_in [expr {$column_out - 0.8 + 1.64}]
+set rail_out [expr {$rail_in + 1.9}]
+set rail_via [expr {$rail_in + 0.63}]
+set rail_half 18.2
+foreach side {-1 1} {
+    rect metal5 [expr {$side * $column_out}] -$rail_half [expr {$side * ($rail_via + 0.31)}] $rail_half
+    rect via5 [expr {$side * ($rail_via - 0.31)}] [expr {0.32 - $rail_half}] \
+        [expr {$side * ($rail_via + 0.31)}] [expr {$rail_half - 0.32}]
+    rect metal6 [expr {$side * $rail_in}] -$rail_half [expr {$side * $rail_out}] $rail_half
+}
+
 # run VDD to the pull-up wells along both sides
 set pu_top [expr {$array_high + $pu_y}]
 set vdd_rail [expr {$column_low - 2.0}]
