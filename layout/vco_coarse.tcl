@@ -434,19 +434,13 @@ foreach side {-1 1} {
     rect metal5 $edge_x $unit_high [expr {$edge_x + $side * 2.0}] $base_high
 }
 
-# run a TopMetal1 rail along the outer edge of each column, over the middle rows only
-# The column's current falls off away from the tap, so most of its loss is in the middle rows.
-# Each um of rail adds about 0.1 fF to LP or LN with every unit on, which sets its length.
+# widen each column outward, beyond the MIMs
+# Each um adds about 1.5 fF to LP and LN with every unit on, which sets the width. A TopMetal1
+# rail in its place passed little current through its one TopVia1 column for the same cost.
 set column_out [expr {-$cap_x + [edge $cu x2]}]
-set rail_in [expr {$column_out - 0.8 + 1.64}]
-set rail_out [expr {$rail_in + 1.9}]
-set rail_via [expr {$rail_in + 0.63}]
-set rail_half 18.2
+set column_widen 2.3
 foreach side {-1 1} {
-    rect metal5 [expr {$side * $column_out}] -$rail_half [expr {$side * ($rail_via + 0.31)}] $rail_half
-    rect via5 [expr {$side * ($rail_via - 0.31)}] [expr {0.32 - $rail_half}] \
-        [expr {$side * ($rail_via + 0.31)}] [expr {$rail_half - 0.32}]
-    rect metal6 [expr {$side * $rail_in}] -$rail_half [expr {$side * $rail_out}] $rail_half
+    rect metal5 [expr {$side * $column_out}] $unit_low [expr {$side * ($column_out + $column_widen)}] $unit_high
 }
 
 # run VDD to the pull-up wells along both sides
