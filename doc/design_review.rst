@@ -245,10 +245,12 @@ test or run that now covers it. Every run named here is part of
        capacitance extraction cannot see.
      - high
      - Via arrays from the kit's generator, wide straps and full contact rows in all three
-       cells. All wiring is counted at 4.6% of the tank's loss at band 0 and 10.4% at band 15,
-       over the 5% aimed at, mostly the coarse units and their tank columns, whose contacts
-       and vias cost on/off ratio (design notes, RF path resistance). Open as a miss of the
-       aim.
+       cells, then a third attempt on the coarse array (plates set back from the centre line,
+       more TopVia1, Via4, Via3 and Via2 cuts, wider tank columns). All wiring is counted at
+       4.5% of the tank's loss at band 0 and 9.0% at band 15, over the 5% aimed at, mostly the
+       coarse units and their tank columns, whose contacts and vias cost on/off ratio (design
+       notes, RF path resistance; Coarse wiring, the third attempt). Open as a miss of the
+       aim, listed in signoff/pending (rf-wiring-share).
      - The resistance table in the design notes; ``make rf-loss`` (outside CI) runs osc and
        startup at typical and slow_cold on a copy of the extraction with those resistances.
    * - R21
@@ -282,9 +284,9 @@ test or run that now covers it. Every run named here is part of
      - core_gneg's limit rests on Rp 280 Ohm and 1.25 pF, and series_span's on a band step of
        24.4 fF.
      - low
-     - Both reasons now give the present tank: the 8 always-on units would need 6.7 to
-       7.3 mS to grow band 15 to 0.6 V in 13 ns and give 6.61 to 7.25 mS, and 1.9 present
-       band steps are 71.6 fF against 70.1 fF drawn. Neither limit was raised, because each
-       would fail a row that is met. Open: the limits are the plan's, and the start-up boost
-       and band_overlap carry what the cells miss.
+     - Both reasons now give the present tank. Growing band 15 to 0.6 V in 13 ns asks 6.7 to
+       7.3 mS of the core, and with the tail's ten always-on units the core gives 7.61 to
+       8.30 mS, so core_gneg's limit is now 2.05 (7.3 mS times 280 Ohm). 1.9 present band
+       steps are 71.6 fF against 70.1 fF drawn, so series_span keeps the plan's limit, which
+       band_overlap covers. Open for series_span.
      - core_gneg and series_span in CI; startup and band_overlap in ``signoff run``.

@@ -28,15 +28,18 @@ to band. Every switch terminal is biased by small MOS devices, never by a resist
 ```
 
 The circuit is hand-written SPICE in ip/, one block a file. The band code B[3:0] drives both
-arrays (band 0 is the highest frequency), the tail code T[2:0] sets the current in steps of one
-146 uA unit above eight always-on units, and EN starts the tail. The control voltage CTRL spans
+arrays (band 0 is the highest frequency), the tail code T[2:0] sets the current in steps of half
+a 146 uA unit above ten always-on units, and EN starts the tail. The control voltage CTRL spans
 0.2 to 1.0 V and comes from the synthesizer's loop filter.
 
 - vco_core: NMOS pair 80/0.3 um and PMOS pair 216/0.2 um. The PMOS n-well sits on NWB, which a
   subthreshold PMOS diode holds 0.21 V (fast_hot) to 0.46 V (-40 C) below VDD, so the pair
   keeps headroom where the thresholds are highest.
-- vco_tail: a mirror of 100 uA, eight always-on units and binary groups of 4, 2 and 1 units,
-  each unit a 14/0.6 um leg. The legs' gates never switch: they sit on a bias line filtered by
+- vco_tail: a mirror of 100 uA, ten always-on units and binary groups of 2, 1 and 1/2 units,
+  each unit a 14/0.6 um leg. Two small NMOS sinks take a share of IREF from the reference
+  diode, one in triode with its gate on VDD and one near threshold with its gate on a VDD / 2
+  divider, so that the current falls with VDD and rises with temperature. This holds the
+  trimmed swing over the supply and temperature range. The legs' gates never switch: they sit on a bias line filtered by
   a 0.15/4 um PMOS in weak inversion and a 9.6 pF MIM, so the reference diode's 1 MHz noise is
   filtered before the mirror multiplies it, and a transmission gate ties the line to the diode
   in standby. EN and T[2:0] switch the groups at their drains, one NMOS between TAIL and each
@@ -67,7 +70,7 @@ capacitance and every parameter it writes (pre_layout=0 on each MOS), with each 
 fingers written as m copies of one finger (layout/merge_fingers.py), which simulate exactly as
 Magic's separate fingers. vco_tail, vco_buf and the inductor are not drawn and are simulated
 from their SPICE netlists. The table is the last whole run, `signoff run
-signoff/masvarel.toml` in the clean-clone CI run of commit 4094aeb, which writes the same
+signoff/masvarel.toml` in the clean-clone CI run of commit 4d973e1, which writes the same
 figures to build/signoff/masvarel/spec/values.csv and judges them against the specification's
 limits. That file's netlist column reads "schematic" for these rows, while the run's
 cells.spice holds the three extracted cells and its notes name vco_tail and vco_buf as the
@@ -76,21 +79,21 @@ signoff/masvarel.toml BENCH --corner CORNER`.
 
 | Row | Figure | typical | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| function_typical | band 8 frequency, GHz | 4.904 | | | 4.75 to 5.05 at typical | osc | extracted |
-| function | output span at the divider, % of VDD | 108.4 | 110.4 | 104.6 | at least 90 | osc | extracted |
-| coverage_low | lowest frequency, GHz | 4.427 | 4.368 | 4.476 | at most 4.75 | tune | extracted |
-| coverage_high | highest frequency, GHz | 5.549 | 5.620 | 5.476 | at least 5.05 | tune | extracted |
-| band_overlap | least overlap, % of step | 51.0 | 36.1 | 60.9 | at least 30 | tune | extracted |
-| band_overlap_mismatch | least overlap of 6 samples, % of step | 50.7 | | | at least 30 | tune | extracted |
-| kvco_ratio | largest over smallest Kvco | 1.466 | 1.568 | 1.356 | at most 1.8 | tune | extracted |
-| swing_trimmed | differential peak swing, V | 0.583 | 0.595 | 0.582 | 0.54 to 0.66 | trim | extracted |
-| power | supply power with trimmed codes, mW | 3.85 | | | at most 8 at typical | trim | extracted |
-| startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 7.37 | | at most 20 at slow_cold | startup | extracted |
+| function_typical | band 8 frequency, GHz | 4.901 | | | 4.75 to 5.05 at typical | osc | extracted |
+| function | output span at the divider, % of VDD | 108.4 | 112.1 | 104.6 | at least 90 | osc | extracted |
+| coverage_low | lowest frequency, GHz | 4.423 | 4.364 | 4.475 | at most 4.75 | tune | extracted |
+| coverage_high | highest frequency, GHz | 5.546 | 5.609 | 5.477 | at least 5.05 | tune | extracted |
+| band_overlap | least overlap, % of step | 50.4 | 35.5 | 60.1 | at least 30 | tune | extracted |
+| band_overlap_mismatch | least overlap of 6 samples, % of step | 50.3 | | | at least 30 | tune | extracted |
+| kvco_ratio | largest over smallest Kvco | 1.467 | 1.566 | 1.356 | at most 1.8 | tune | extracted |
+| swing_trimmed | differential peak swing, V | 0.619 | 0.612 | 0.625 | 0.54 to 0.66 | trim | extracted |
+| power | supply power with trimmed codes, mW | 4.02 | | | at most 8 at typical | trim | extracted |
+| startup | t90 at tail code 0, worse of bands 0 and 15, ns | | 7.30 | | at most 20 at slow_cold | startup | extracted |
 | buffer_stability | phase margin of the bias loop, deg | 69.8 | 60.5 | 78.0 | at least 45 | bufloop | schematic: vco_buf alone, not drawn |
-| phase_noise | at 1 MHz from 4.9 GHz, dBc/Hz | -110.2 | -108.8 | -109.8 | at most -106 | model | model, extracted loading and .noise |
-| phase_noise_stretch | the same, dBc/Hz | -110.2 | -108.8 | -109.8 | at most -110 (stretch) | model | model |
-| pn_spread | spread across bands, dB | 0.667 | 0.818 | 0.559 | at most 6 | model | model |
-| model_agreement | largest band-centre error, % | 0.899 | 0.727 | 0.972 | at most 1.5 | model | model against extracted transistors |
+| phase_noise | at 1 MHz from 4.9 GHz, dBc/Hz | -109.9 | -108.8 | -109.6 | at most -106 | model | model, extracted loading and .noise |
+| phase_noise_stretch | the same, dBc/Hz | -109.9 | -108.8 | -109.6 | at most -110 (stretch) | model | model |
+| pn_spread | spread across bands, dB | 0.686 | 0.808 | 0.567 | at most 6 | model | model |
+| model_agreement | largest band-centre error, % | 0.901 | 0.871 | 0.960 | at most 1.5 | model | model against extracted transistors |
 | logic_bench | failed checks | 0 | | | 0 | ctrl | RTL in Icarus |
 | logic_reset | outputs unknown after reset | 0 | | | 0 | ctrl | RTL in Icarus |
 | logic_setup | worst setup slack, slow and fast, 5% derate, ns | 1.922 | | | at least 0 | flow | routed logic |
@@ -99,18 +102,21 @@ signoff/masvarel.toml BENCH --corner CORNER`.
 
 Every binding row is met at the three corners: the transistors' rows on the extraction, the
 model's phase_noise, pn_spread and model_agreement, and the control logic's rows. The stretch
-row for phase noise, which gates nothing, is met at typical and missed by 0.2 and 1.2 dB at
-fast_hot and slow_cold. Both ends keep at least 274 MHz of coverage at the three corners (the
-low end at fast_hot), and start-up in band 15 takes 7.4 ns at slow_cold. The trim picked band 7
-and tail code 3 at typical, band 7 and tail code 4 on the slow process and band 8 and tail code 3
-on the fast one, each at 27 C and 1.2 V on its process. The swing and power above are those
+row for phase noise, which gates nothing, is missed by 0.1, 0.4 and 1.2 dB at typical,
+fast_hot and slow_cold. It was met at typical (-110.2 dBc/Hz) before the tail's trim step was
+halved: the model picks the tail code whose modelled amplitude is nearest 0.6 V, it picks the
+highest code at every corner, and that code now carries 13.5 units, not 15. Both ends keep at
+least 275 MHz of coverage at the three corners (the low end at fast_hot), and start-up in band
+15 takes 7.3 ns at slow_cold. The trim, aiming at 0.62 V, picked band 7 and tail code 4 at
+typical and on the slow process and band 8 and tail code 5 on the fast one, each at 27 C and
+1.2 V on its process. The swing and power above are those
 codes at the corner's own temperature and supply. The osc bench loads its codes and EN
 through the control logic (vco_ctrl in Icarus, d_cosim): band 0 and tail code 7 first, then
-band 8 and tail code 4 while the oscillator runs. Its other figures: power 4.01, 2.73 and
-5.77 mW at band 8 and tail code 4, and the off switches' largest gate-to-drain voltage 0.98,
-0.85 and 1.12 V in the worst legal state (band 0, tail code 7, from EN), against the kit's
+band 8 and tail code 4 while the oscillator runs. Its other figures: power 4.00, 2.81 and
+5.73 mW at band 8 and tail code 4, and the off switches' largest gate-to-drain voltage 0.98,
+0.85 and 1.11 V in the worst legal state (band 0, tail code 7, from EN), against the kit's
 1.5 V. In the startup bench at slow_cold, band 0 starts in 3.9 ns, the first-period amplitude
-of band 15 is 0.60 mV, and after a change from band 0 to band 15 X settles in 11.1 ns.
+of band 15 is 0.59 mV, and after a change from band 0 to band 15 X settles in 11.1 ns.
 
 The extraction is the drawn one since the merge keeps pre_layout=0 and writes m copies (design
 notes, The merge simulated a different extraction). `make merge-check`, in CI, runs each drawn
@@ -147,25 +153,23 @@ settled at every reading. The cause on the schematic was not looked into.
 
 `make crossings` runs crossings/crossings.toml (outside CI): osc, startup, trim and tune at
 five crossings of process, supply, temperature and passives, on the extracted cells, with the
-specification's limits and off-switch stress at most 1.5 V. Its last run, on commit 4094aeb's circuit, passed every row
-(SIGNOFF PASS crossings, 2140 s for the rows, beside the mismatch run below):
+specification's limits and off-switch stress at most 1.5 V. Its last run, on commit 4d973e1, passed every row
+(SIGNOFF PASS crossings, 2712 s for the rows, beside a clean-clone CI run):
 
 | crossing | span, % of VDD | off stress, V | lowest, GHz | highest, GHz | overlap, % | Kvco ratio | trimmed swing, V | t90, ns |
 |---|---|---|---|---|---|---|---|---|
-| ff, 1.32 V, -40 C, bcs | 105.9 | 1.096 | 4.511 | 5.511 | 48.0 | 1.375 | 0.634 | 3.57 |
-| ff, 1.32 V, 85 C, wcs | 104.3 | 1.127 | 4.265 | 5.417 | 56.4 | 1.527 | 0.593 | 5.34 |
-| ff, 1.08 V, 85 C, wcs | 106.7 | 0.890 | 4.276 | 5.438 | 59.0 | 1.539 | 0.549 | 6.27 |
-| ss, 1.08 V, 85 C, wcs | 106.9 | 0.855 | 4.327 | 5.569 | 50.7 | 1.540 | 0.542 | 9.82 |
-| ss, 1.08 V, -40 C, bcs | 113.0 | 0.834 | 4.600 | 5.687 | 41.7 | 1.401 | 0.582 | 6.39 |
+| ff, 1.32 V, -40 C, bcs | 105.4 | 1.082 | 4.531 | 5.559 | 47.9 | 1.387 | 0.604 | 4.21 |
+| ff, 1.32 V, 85 C, wcs | 104.2 | 1.123 | 4.264 | 5.419 | 55.7 | 1.528 | 0.615 | 5.22 |
+| ff, 1.08 V, 85 C, wcs | 107.0 | 0.891 | 4.269 | 5.424 | 58.5 | 1.541 | 0.600 | 5.86 |
+| ss, 1.08 V, 85 C, wcs | 108.6 | 0.857 | 4.323 | 5.548 | 50.0 | 1.539 | 0.583 | 9.38 |
+| ss, 1.08 V, -40 C, bcs | 114.3 | 0.835 | 4.593 | 5.674 | 40.9 | 1.401 | 0.617 | 6.31 |
 
-Off stress is the worst legal state (band 0, tail code 7). Coverage keeps at least 150 MHz
-at the low end (ss, 1.08 V, -40 C, bcs) and 367 MHz at the high end (ff, 1.32 V, 85 C, wcs),
-the overlap at least 41.7%, the Kvco ratio at most 1.54 and t90 at most 9.8 ns. The tightest
-row is the trimmed swing with codes picked at 27 C and 1.2 V: 0.542 V at ss, 1.08 V, 85 C and
-0.549 V at ff, 1.08 V, 85 C, 1.9 and 8.8 mV over the specification's 0.54 V, where 20 mV of
-margin was aimed at (0.552 V on the earlier merge). The spread of the trimmed swing over the
-crossings, 0.542 to 0.634 V, is wider than the 80 mV that such a margin leaves at both ends,
-so moving the trim's target alone cannot give it.
+Off stress is the worst legal state (band 0, tail code 7). Coverage keeps at least 157 MHz
+at the low end (ss, 1.08 V, -40 C, bcs) and 369 MHz at the high end (ff, 1.32 V, 85 C, wcs),
+the overlap at least 40.9%, the Kvco ratio at most 1.54 and t90 at most 9.4 ns. The trimmed
+swing, with codes picked at 27 C and 1.2 V, lies between 0.583 V (ss, 1.08 V, 85 C) and
+0.617 V (ss, 1.08 V, -40 C, bcs), at least 43 mV inside both ends of the specification's
+window. On the earlier tail it spread from 0.542 to 0.634 V, only 1.9 mV above 0.54 V.
 
 ### Mismatch
 
@@ -192,18 +196,17 @@ schematic, and two rows on the cell alone, simulated from Magic's per-finger ext
 
 | Cell | Row | typical | slow_cold | fast_hot | Limit | Area, um2 | DRC | LVS |
 |---|---|---|---|---|---|---|---|---|
-| vco_core | core_gneg: -Re(Y_diff) x 280 Ohm at 5 GHz, 8 tail units | 1.91 | 2.03 | 1.85 | at least 1.5 | 2082 | no violation | match uniquely |
+| vco_core | core_gneg: -Re(Y_diff) x 280 Ohm at 5 GHz, 10 tail units | 2.20 | 2.32 | 2.13 | at least 2.05 | 2082 | no violation | match uniquely |
 | vco_core | core_skew: C(LP) against C(LN), % | -0.36 | -0.36 | -0.36 | within 0.7 | | | |
-| vco_coarse | coarse_on_off: all units on over all off at 5 GHz | 4.40 | 4.86 | 4.11 | at least 4 | 8739 | no violation | match uniquely |
-| vco_coarse | coarse_skew: C(LP) against C(LN), worse of all on and all off, % | 0.29 | 0.30 | 0.30 | at most 1 | | | |
+| vco_coarse | coarse_on_off: all units on over all off at 5 GHz | 4.38 | 4.84 | 4.09 | at least 4 | 9135 | no violation | match uniquely |
+| vco_coarse | coarse_skew: C(LP) against C(LN), worse of all on and all off, % | 0.10 | 0.12 | 0.11 | at most 1 | | | |
 | vco_series | series_span: band 15 span over CTRL 0.2 to 1.0 V, fF | 70.1 | 70.3 | 66.7 | at least 46.4 | 10871 | no violation | match uniquely |
 | vco_series | series_skew: C(LP) against C(LN), any band, % | 4e-6 | 4e-6 | 4e-6 | at most 0.1 | | | |
 
-These are `signoff run signoff/vco_core.toml` and its two siblings on commit 4094aeb, each
-SIGNOFF PASS. core_gneg's limit was set on the plan's tank, and its reason in
-signoff/vco_core.toml gives what the present tank asks of the 8 always-on units (6.7 to
-7.3 mS, which they miss by 1 to 2%; the start-up boost and the startup row carry the start).
-series_span's reason gives the present band step (37.66 fF at typical, so 1.9 steps are
+These are `signoff run signoff/vco_core.toml` and its two siblings in the clean-clone CI run
+of commit 4d973e1, each SIGNOFF PASS. core_gneg's limit is what the present tank asks of the
+core with the tail's 10 always-on units: 7.3 mS to grow band 15 from 1 mV to 0.6 V within
+13 ns, 2.05 times 1/280 Ohm (its reason in signoff/vco_core.toml). series_span's reason gives the present band step (37.66 fF at typical, so 1.9 steps are
 71.6 fF, more than the 70.1 fF drawn); its limit stays at 46.4 fF.
 
 The pictures doc/vco_core.png, doc/vco_coarse.png and doc/vco_series.png are generated from
@@ -215,11 +218,12 @@ five-finger switches, so that each side holds one outer strip, and the MSB's uni
 the centre; the series units mirrored about the differential axis, and the varactors in an
 isolated p-well (nBuLay under, an NWell ring to VDD) with a CTRL p-tap strip beside every row.
 Every RF path is drawn with via arrays and full contact rows, and its residual resistance is
-counted in the design notes (RF path resistance): all wiring is 4.6% of the tank's loss at
-band 0 and 10.4% at band 15, over the 5% aimed at, and the varactor well adds as much again at
-band 15. No row simulates it. `make rf-loss` puts those resistances into a copy of the
-extraction: at slow_cold the swing at band 8 falls from 0.584 to 0.537 V and t90 in band 15
-rises from 7.37 to 8.06 ns, at typical from 0.615 to 0.578 V and from 5.12 to 5.38 ns. Every port and every net that a bench saves or
+counted in the design notes (RF path resistance): all wiring is 4.5% of the tank's loss at
+band 0 and 9.0% at band 15, over the 5% aimed at after three attempts on the coarse array, and
+the varactor well adds 10.4% at band 15. No row simulates it. `make rf-loss` puts those resistances into a copy of the
+extraction: at slow_cold the swing at band 8 falls from 0.601 to 0.561 V and t90 in band 15
+rises from 7.30 to 7.86 ns, at typical from 0.612 to 0.579 V and from 5.01 to 5.23 ns (commit
+4d973e1). Every port and every net that a bench saves or
 probes is labelled on metal.
 
 ### Planted faults
@@ -227,18 +231,18 @@ probes is labelled on metal.
 Each is a patch that signoff applies to a copy, never a switch in the product:
 
 - tests/faults/inductor_digits.patch (signoff/masvarel.toml): the tank inductor typed as
-  0.876 nH in place of 0.776 nH. Caught by function_typical: band 8 at 4.610 GHz at typical in the fault's
-  copy (CI run of commit 4094aeb).
+  0.876 nH in place of 0.776 nH. Caught by function_typical: band 8 at 4.606 GHz at typical in the fault's
+  copy (CI run of commit 4d973e1).
 - tests/faults/coarse_gate_via.patch (signoff/vco_coarse.toml): Via3 and Via4 from Metal3 up
   to D0 on the LSB unit's lower gate line left out, so that its switch gate and its two
   pull-down gates float. Caught by LVS.
 - tests/faults/search_compare.patch (signoff/masvarel.toml): the band search's last compare
   turned round, so that it keeps the neighbouring band farther from the target. Caught by
-  logic_bench: 110 failures in the fault's copy (CI run of commit 4094aeb).
+  logic_bench: 110 failures in the fault's copy (CI run of commit 4d973e1).
 - tests/faults/bias_cap_digit.patch (signoff/masvarel.toml): the tail's quiet bias-line MIM
   typed 8 um square in place of 80 um. Caught by phase_noise: in the fault's copy it read
-  -102.8, -108.5 and -101.3 dBc/Hz at typical, slow_cold and fast_hot (CI run of commit
-  4094aeb), against -106.
+  -102.5, -108.4 and -100.5 dBc/Hz at typical, slow_cold and fast_hot (CI run of commit
+  4d973e1), against -106.
 - tests/faults/tail_leg_width.patch, a listed miss with no [[fault]] entry, listed in
   signoff/pending: one always-on tail leg typed as 140 um wide in place of 14 um. On the
   previous tail (70 um for 7 um) it read model_agreement 1.534% at typical and 3.555% at
@@ -248,14 +252,15 @@ Each is a patch that signoff applies to a copy, never a switch in the product:
 
 ### Verdict
 
-The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit 4094aeb
+The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit 4d973e1
 (`.ci/run` with an empty HOME), reads SIGNOFF PASS: every row above is met at its corners on
-the true extraction, each of its three planted faults is caught, and signoff/pending holds only
-the listed model fault, which no check runs. The drawn cells' own configurations read SIGNOFF
-PASS in the same run. The stretch row for phase noise is printed and gates nothing. Two aims
-that no row judges are missed: all RF wiring at most 5% of the tank's loss (10.4% at band 15,
-with the varactor well as much again), and 20 mV of trimmed-swing margin at every crossing
-(1.9 mV at ss, 1.08 V, 85 C).
+the true extraction and each of its three planted faults is caught. signoff/pending holds the
+listed model fault, which no check runs, and the RF wiring aim. The drawn cells' own
+configurations read SIGNOFF PASS in the same run. The stretch row for phase noise is printed
+and gates nothing. Two aims that no row judges are missed: all RF wiring at most 5% of the
+tank's loss (9.0% at band 15 after three attempts, with the varactor well 10.4% more), and a
+least overlap of 50% (35.5% at slow_cold). The trimmed swing keeps at least 43 mV inside its
+window at every crossing.
 
 ## Running it
 

@@ -457,11 +457,11 @@ extraction of a copy). The three layouts now draw every RF path with via arrays 
 generator (sg13g2::via_draw), wide straps and full contact rows:
 
 - Coarse unit: five 4.8 um fingers with A's contacts on the upper half of its strips and B's on
-  the lower half, five-cut Via1 and Via2 columns on every strip, a 1.48 um Metal3 strap, and
-  Via3, Via4 and TopVia1 arrays under a 2.85 um TopMetal1 strap to the MIM. Full-length
-  contacts side by side cost 0.17 to 0.32 of on/off ratio at fast_hot for 0.1 to 0.26 Ohm,
-  because they couple A to B. coarse_on_off reads 4.40, 4.86 and 4.11 at typical, slow_cold
-  and fast_hot (4.49, 4.96 and 4.19 before).
+  the lower half, a five-cut Via1 column and two Via2 columns (nine cuts) on every strip, a
+  1.48 um Metal3 strap, and 84-cut Via3 and Via4 arrays and 28 TopVia1 under a 3.9 um TopMetal1
+  strap to the MIM. Full-length contacts side by side cost 0.17 to 0.32 of on/off ratio at
+  fast_hot for 0.1 to 0.26 Ohm, because they couple A to B. coarse_on_off reads 4.38, 4.84 and
+  4.09 at typical, slow_cold and fast_hot (4.49, 4.96 and 4.19 on the first layout).
 - Series array: 15-cut stacks on each unit, nine Via1 and Via2 on each switch's X side into a
   2.25 um X bus, four 45-cut stacks on each base capacitor, 46 Via1 on every varactor gate bar
   and a 159-cut Via2 spine. X gains about 37 fF to AC ground, so series_span fell from 71.8 to
@@ -488,8 +488,8 @@ otherwise.
 
 | Path | R, Ohm | band 0, mS | band 15, mS | band 15, % |
 |---|---|---|---|---|
-| coarse unit, MIM to switch diffusion, a side | 3.4 | 0.011 (all off) | 0.209 (15 on) | 4.4 |
-| coarse Metal5 tank columns, a side, centre tap | 0.11 | small | 0.10 | 2.2 |
+| coarse unit, MIM to switch diffusion, a side | 2.6 | 0.008 (all off) | 0.161 (15 on) | 3.4 |
+| coarse Metal5 tank columns, a side, centre tap | 0.089 | small | 0.082 | 1.7 |
 | coarse base pair | 2.7 | 0.0015 | 0.0015 | 0.03 |
 | coarse switch channel (a device, not wiring) | 26 | | 0.80 | 17 |
 | series unit, MIM to X bus | 8.9 | 0.001 | 0.007 | 0.14 |
@@ -497,33 +497,42 @@ otherwise.
 | varactor gate feed | 0.29 | 0.018 | 0.026 | 0.56 |
 | CTRL strips to the rail, and the rail | 0.40 | 0.026 | 0.038 | 0.82 |
 | core buses, straps, drain and gate contacts | 0.08 shared, 0.14 to 0.61 a device | 0.130 (5.56 GHz) | 0.087 (4.43 GHz) | 1.9 |
-| wiring in all | | 0.21 | 0.49 | 10.4 |
+| wiring in all | | 0.21 | 0.42 | 9.0 |
 | varactor well, under the gate to the CTRL strips | 5.4 | 0.34 | 0.49 | 10.4 |
 
-All wiring together is 4.6% of the tank's loss at band 0 and 10.4% at band 15, against the 5%
-aimed at, and the varactor well adds as much again at band 15 even with a tap strip beside every
-row. The coarse units and their tank columns are most of the wiring, and their cost is the
-on/off ratio, since every extra contact and via column couples A to B (the list above). The
-well's 5.4 Ohm is set by the 0.88 um finger pitch and the 3 kOhm a square well. The wiring
-aim is not met, and neither figure is simulated by any row.
+All wiring together is 4.5% of the tank's loss at band 0 and 9.0% at band 15, against the 5%
+aimed at, and the varactor well adds 10.4% more at band 15 even with a tap strip beside every
+row. The coarse units and their tank columns are the largest part of the wiring, and their
+cost is the on/off ratio, since every extra contact and via column couples A to B (next
+section). The well's 5.4 Ohm is set by the 0.88 um finger pitch and the 3 kOhm a square well.
+The wiring aim is missed after three attempts on the coarse array, and it stands in
+signoff/pending. Neither figure is simulated by any row.
+
+Two losses are not in the table. The switch contacts cover half of each finger, so current runs
+along the silicided diffusion to the other half. The kit gives no sheet resistance for it, and
+at the 7 Ohm a square of silicided poly that would add about 1.3 Ohm a side to each coarse
+unit. Magic's extraction also gives the Metal5 under a MIM no capacitance to the substrate, and
+the kit's cap_cmim model has none, so about 6.5 fF a side is missing from LP and LN in every
+band. This was seen when Metal4 placed under a tank column added about 10 fF.
 
 bench/rf_paths.txt puts these resistances, lumped for each merged device, into a copy of the
 extracted cells, and `make rf-loss` runs osc and startup on that copy at typical and slow_cold
-(python/masvarel/rf_loss.py). The last run (commit 4094aeb's circuit) read:
+(python/masvarel/rf_loss.py). The last run (commit 4d973e1's circuit, with the coarse array's
+present resistances) read:
 
 | Figure | corner | extraction | with the wiring | shift |
 |---|---|---|---|---|
-| band 8 frequency (osc), GHz | typical / slow_cold | 4.904 / 4.891 | 4.910 / 4.892 | +0.1% / +0.03% |
-| differential peak swing (osc), V | typical / slow_cold | 0.615 / 0.584 | 0.578 / 0.537 | -6.1% / -8.0% |
-| output span (osc), % of VDD | typical / slow_cold | 108.4 / 110.4 | 107.7 / 101.4 | -0.7 / -9.0 |
-| t90 in band 15 (startup), ns | typical / slow_cold | 5.12 / 7.37 | 5.38 / 8.06 | +0.26 / +0.69 |
-| t90 in band 0 (startup), ns | typical / slow_cold | 3.21 / 3.90 | 3.29 / 4.04 | +0.09 / +0.14 |
+| band 8 frequency (osc), GHz | typical / slow_cold | 4.901 / 4.883 | 4.905 / 4.885 | +0.09% / +0.04% |
+| differential peak swing (osc), V | typical / slow_cold | 0.612 / 0.601 | 0.579 / 0.561 | -5.5% / -6.7% |
+| output span (osc), % of VDD | typical / slow_cold | 108.4 / 112.1 | 107.8 / 107.0 | -0.6 / -5.1 |
+| t90 in band 15 (startup), ns | typical / slow_cold | 5.01 / 7.30 | 5.23 / 7.86 | +0.21 / +0.56 |
+| t90 in band 0 (startup), ns | typical / slow_cold | 3.08 / 3.85 | 3.17 / 3.98 | +0.08 / +0.13 |
 
-The wiring and the well cost 6 to 8% of the swing at band 8 and 0.7 ns of start-up at
-slow_cold. The trim picks its tail code from the part's own swing, so it would answer the
-lower swing with a higher code, but the trim bench has not been run with the wiring. On these
-figures start-up and coverage keep their rows, and the trimmed swing's margin at the crossings
-is the figure most at risk.
+The wiring and the well cost 5.5 to 6.7% of the swing at band 8 and 0.56 ns of start-up at
+slow_cold (6 to 8% and 0.69 ns with the coarse array's earlier resistances). The trim picks its
+tail code from the part's own swing, so it would answer the lower swing with a higher code,
+but the trim bench has not been run with the wiring. On these figures start-up and coverage
+keep their rows.
 
 ### Mirror symmetry of the drawn cells
 The coarse switch had four fingers, so A (the LP side) held the two inner diffusion strips and
@@ -576,8 +585,13 @@ then asks 6.7 to 7.3 mS of the core, and the 8 always-on units give 6.61 to 7.25
 short. The start-up boost's 12 units carry the first 6 to 11 ns, and t90 reads 7.37 ns at
 slow_cold in band 15, so the start is met where it is judged. For the series array, the band
 step at typical is now 37.66 fF (coarse step 36.86 fF plus 0.80 fF of the array's own), and
-1.9 steps are 71.6 fF against the 70.1 fF drawn. Neither limit was raised, since each would
-fail a row that is met. The re-derived figures stand in the rows' reasons.
+1.9 steps are 71.6 fF against the 70.1 fF drawn. Neither limit was raised then, since each
+would have failed a row that is met, and the re-derived figures stood in the rows' reasons.
+
+With the tail's half-unit trim step (Trimmed swing over supply and temperature) ten units are
+always on, and bench/vco_core_gneg.sp's tail stand-in follows them (1.055 mA with 1.2 kOhm).
+The core then gives 7.61 to 8.30 mS, so core_gneg's limit is now the present tank's need,
+7.3 mS times 280 Ohm, or 2.05 (2.13 to 2.32 read). series_span keeps its limit.
 
 ### Trimmed swing at the hot, low-supply crossings
 The trim picks its tail code at 27 C and 1.2 V, and the part then runs at its own supply and
@@ -587,5 +601,70 @@ and 0.549 V at ff, 1.08 V, 85 C, 1.9 and 8.8 mV over 0.54 V, while ff, 1.32 V, -
 sides needs a spread of at most 80 mV, and the crossings spread over 92 mV: a tail step of one
 unit in twelve is about 8% of the swing, and the swing falls with the tank's Q when hot and
 with the core's headroom at 1.08 V. A different trim target moves both ends together, so it
-cannot help. The levers are a finer tail step or a trim that reads the swing at the part's
-own supply. Neither has been tried, and the margin stays missed.
+cannot help. The levers are a finer tail step and a swing that holds over supply and
+temperature at a fixed code. Both were taken (Trimmed swing over supply and temperature).
+
+### Coarse wiring, the third attempt
+The third attempt set the Metal3 plates over each coarse switch back 0.45 um from the centre
+line, so that A's and B's plates no longer face each other end to end, and spent the on/off
+ratio this gained on lower resistance. The unit's path fell from 3.29 Ohm (the first count
+gave 3.4) to 2.61 Ohm and the tank columns from 0.111 to 0.089 Ohm, so the coarse wiring at
+band 15 fell from 0.31 to 0.24 mS. What is left of the unit's path is mostly the switch's own
+contacts and cuts: 0.87 Ohm of diffusion contacts, 0.65 Ohm of Via1, 0.58 Ohm along the landing
+and 0.36 Ohm of Via2. Each step was measured with `signoff run signoff/vco_coarse.toml` on its
+extraction (on/off ratio at fast_hot, C(LP) at typical with every unit on and off):
+
+| Step | on/off ratio | C(LP) on / off, fF | Ohm | Kept |
+|---|---|---|---|---|
+| plates set back from the centre line | +0.058 | 0 / -2.3 | +0.01 | yes |
+| landings 1.6 um past the centre line (TopVia1 14 to 28, Via4 and Via3 39 to 84 cuts) | -0.031 | +0.8 / +1.5 | -0.40 a unit | yes |
+| two Via2 columns on each strip | -0.036 | +0.3 / +1.8 | -0.29 a unit | yes |
+| tank columns 2.3 um wider | -0.011 | +3.6 / +2.0 | column 0.111 to 0.089 | yes |
+| two Via1 columns | -0.075 | +2.6 / +5.8 | -0.29 a unit | no, and it broke DRC at the ring |
+| Metal3 strap below the centre line | -0.054 | small | -0.09 a unit | no |
+| TopMetal1 rail on each column | -0.011 | +5.1 / +2.6 | column to 0.086 | no |
+| TopMetal1 and TopMetal2 rail | -0.085 | +20.6 / +13.1 | | no |
+| Metal4 under each column | -0.089 | +10.7 / +9.8 | column to 0.056 | no |
+
+coarse_on_off reads 4.38, 4.84 and 4.09 at typical, slow_cold and fast_hot, coarse_skew 0.10 to
+0.12%, and the cell grew 4.5% to 9135 um2. Each fF on a switch node costs about 0.12 of on/off
+ratio at fast_hot, the 0.51 um strip pitch leaves room for one column of contacts and of Via1,
+and wider columns add capacitance at the tank. The three attempts (via arrays and half-length
+contacts, full-length contacts, and this one) leave the wiring at 9.0% of the tank's loss at
+band 15.
+
+### Trimmed swing over supply and temperature
+The trim sets the tail code at 27 C and 1.2 V, so the trimmed swing moves with whatever the
+swing at a fixed code does over supply and temperature. On a copy of the crossings' extracted
+cells (band 8, tail code 4, swing at each condition over the swing at 27 C and 1.2 V on the
+same process and passives), it fell to 0.889 at ss, 1.08 V, 85 C and rose to 1.075 at ff,
+1.32 V, -40 C. Two causes add up. The legs' drains follow VDD, and their output conductance
+raised the tail current 11.6% from 1.08 to 1.32 V at ss, 85 C. Longer legs barely help: a DC
+sweep of one leg from 0.24 to 0.54 V moved its current 12.7% at 14/0.6 um and 10.1% at
+28/1.2 um. The tank's loss also grows with temperature, and the swing per milliampere of tail
+was 6% lower at 85 C and 6% higher at -40 C than at 27 C.
+
+The reference now loses a share of IREF that grows with VDD and falls with temperature. The
+attempts, on the same copy:
+
+| Reference | least ratio | greatest ratio |
+|---|---|---|
+| diode alone (the earlier tail) | 0.889 (ss, 1.08 V, 85 C) | 1.075 (ff, 1.32 V, -40 C) |
+| a triode sink gated by VDD (0.5/3.5 um) | 0.929 (ss, 1.08 V, 85 C) | 1.016 (ff, 1.32 V, -40 C) |
+| and a sink near threshold gated from a VDD / 2 divider (0.45/1 um) | 0.941 (ss, 1.08 V, 85 C) | 1.001 (ff, 1.32 V, 85 C, bcs) |
+
+The triode sink takes about 16 uA at typical and falls with mobility when hot, which balanced
+the temperature. The second sink adds the steep VDD dependence that the first lacks. With both,
+the swing at a fixed code falls by at most 6% over the range and rises by less than 1%.
+
+The rest is the trim step. A step of one unit in twelve moved the swing by about 8%, so a part
+could land 4% away from its target. The legs are now ten always-on units and trim groups of 2,
+1 and 1/2 units, so code 4 still carries 12 units and a step is about 4%. The trim aims at
+0.62 V (trim.py, PRODUCTION_SWING), which centres the range of 0.94 to 1.00 of the trimmed
+swing in the specification's window.
+
+
+`make crossings` on commit 4d973e1 read a trimmed swing of 0.604, 0.615, 0.600, 0.583 and
+0.617 V at the five crossings (tail codes 5, 6, 6, 4 and 3), at least 43 mV inside both ends of
+the window, where the earlier tail read 0.542 to 0.634 V. Start-up at the lowest code is faster
+with ten units always on (9.38 ns at ss, 1.08 V, 85 C, was 9.82 ns).
