@@ -128,26 +128,27 @@ the inductor is 0.776 nH (0.79 nH before), which centres band 8 on 4.90 GHz.
 
 `make schematic` runs osc, tune, startup and trim on the schematics (`signoff sim --schematic`,
 outside CI). A drawn cell's schematic holds no wire loads, since LVS refuses ideal elements,
-and the design is centred on the extraction, so the schematic runs high. Its last run, on commit 4094aeb's circuit
-(beside the clean-clone CI run), read, beside the extraction of the same circuit:
+and the design is centred on the extraction, so the schematic runs high. Its last run, on commit
+4d973e1 (beside the mismatch run), read, beside the extraction of the same circuit (the
+clean-clone CI run, and `signoff sim` of startup at typical and fast_hot):
 
 | Figure | corner | schematic | extracted | shift |
 |---|---|---|---|---|
-| band 8 frequency (osc), GHz | typical / slow_cold / fast_hot | 5.256 / 5.269 / 5.236 | 4.904 / 4.891 / 4.910 | -6.7% / -7.2% / -6.2% |
-| lowest frequency, GHz | typical / slow_cold / fast_hot | 4.646 / 4.595 / 4.686 | 4.427 / 4.368 / 4.476 | -219 / -227 / -210 MHz |
-| highest frequency, GHz | typical / slow_cold / fast_hot | 6.127 / 6.259 / 5.991 | 5.549 / 5.620 / 5.476 | -578 / -639 / -515 MHz |
-| least overlap, % of step | typical / slow_cold / fast_hot | 76.9 / 60.2 / 88.3 | 51.0 / 36.1 / 60.9 | -25.9 / -24.1 / -27.4 |
-| Kvco ratio | typical / slow_cold / fast_hot | 1.735 / 1.880 / 1.592 | 1.466 / 1.568 / 1.356 | -0.269 / -0.312 / -0.236 |
-| t90, band 15, tail code 0, ns | typical / slow_cold / fast_hot | 4.67 / 6.63 / 4.26 | 5.12 / 7.37 / 4.71 | +0.45 / +0.74 / +0.45 |
-| swing at band 8, tail code 4 (osc), V | typical / slow_cold / fast_hot | 0.624 / 0.597 / 0.629 | 0.615 / 0.584 / 0.623 | -1.4% / -2.2% / -1.0% |
+| band 8 frequency (osc), GHz | typical / slow_cold / fast_hot | 5.257 / 5.264 / 5.241 | 4.901 / 4.883 / 4.910 | -6.8% / -7.2% / -6.3% |
+| lowest frequency, GHz | typical / slow_cold / fast_hot | 4.647 / 4.594 / 4.689 | 4.423 / 4.364 / 4.475 | -224 / -230 / -214 MHz |
+| highest frequency, GHz | typical / slow_cold / fast_hot | 6.128 / 6.246 / 5.998 | 5.546 / 5.609 / 5.477 | -582 / -637 / -521 MHz |
+| least overlap, % of step | typical / slow_cold / fast_hot | 77.0 / 59.9 / 88.0 | 50.4 / 35.5 / 60.1 | -26.6 / -24.4 / -27.9 |
+| Kvco ratio | typical / slow_cold / fast_hot | 1.735 / 1.874 / 1.589 | 1.467 / 1.566 / 1.356 | -0.268 / -0.308 / -0.233 |
+| t90, band 15, tail code 0, ns | typical / slow_cold / fast_hot | 4.55 / 6.54 / 4.13 | 5.01 / 7.30 / 4.56 | +0.46 / +0.76 / +0.43 |
+| swing at band 8, tail code 4 (osc), V | typical / slow_cold / fast_hot | 0.622 / 0.614 / 0.619 | 0.612 / 0.601 / 0.613 | -1.5% / -2.1% / -1.0% |
 
 Extraction takes more from the top of the range than from the bottom: the varactors' gate
 wiring adds fixed capacitance at each X node, which cuts band 0's Kvco, and that lowers the
 Kvco ratio too. On the schematic band 8 lies over 5.05 GHz and the Kvco ratio at slow_cold is
-1.880, over the specification's 1.8; the rows judge the extraction. In the same run the trim at
-slow_cold stopped on an unsettled tester reading (1.559 MHz between its last two 10-period
-windows, against 1 MHz), as it did on the schematic of the previous tail; the extracted trim
-settled at every reading. The cause on the schematic was not looked into.
+1.874, over the specification's 1.8; the rows judge the extraction. In the same run the trim at
+slow_cold stopped on an unsettled tester reading (1.419 MHz between its last two 10-period
+windows, against 1 MHz), as it did on the schematics of the two earlier tails; the extracted
+trim settled at every reading. The cause on the schematic was not looked into.
 
 ### Crossings
 
@@ -175,17 +176,17 @@ window. On the earlier tail it spread from 0.542 to 0.634 V, only 1.9 mV above 0
 
 `signoff run` draws the tune bench's six mismatch samples at typical (band_overlap_mismatch
 above). `make mismatch` draws six at slow_cold and at fast_hot with `signoff sim` (outside
-CI). Its last run, on commit 4094aeb's circuit (beside the crossings run), solved every operating
+CI). Its last run, on commit 4d973e1 (beside the schematic run), solved every operating
 point and read all 32 transients of each sample:
 
 | corner | least overlap, % of step | lowest, GHz | highest, GHz | Kvco ratio |
 |---|---|---|---|---|
-| slow_cold, nominal | 36.1 | 4.368 | 5.620 | 1.568 |
-| slow_cold, 6 samples | 35.8 to 36.3 | 4.366 to 4.369 | 5.612 to 5.626 | 1.564 to 1.570 |
-| fast_hot, nominal | 60.9 | 4.476 | 5.476 | 1.356 |
-| fast_hot, 6 samples | 60.5 to 61.1 | 4.473 to 4.479 | 5.468 to 5.481 | 1.356 to 1.359 |
+| slow_cold, nominal | 35.5 | 4.364 | 5.609 | 1.566 |
+| slow_cold, 6 samples | 35.2 to 36.2 | 4.361 to 4.366 | 5.598 to 5.615 | 1.561 to 1.570 |
+| fast_hot, nominal | 60.1 | 4.475 | 5.477 | 1.356 |
+| fast_hot, 6 samples | 60.2 to 61.0 | 4.469 to 4.478 | 5.467 to 5.483 | 1.354 to 1.360 |
 
-Every sample meets every row. The least overlap of any sample, 35.8% at slow_cold, is over the
+Every sample meets every row. The least overlap of any sample, 35.2% at slow_cold, is over the
 specification's 30% and under the 50% goal.
 
 ### Layout and the drawn cells' own sign-off
@@ -277,9 +278,9 @@ make osc     # the oscillator at typical: prints frequency, swing and power
 make test    # the measurement, trim and finger-merge tests (pytest)
 ```
 
-Both were run on a fresh clone with an empty HOME (commit 4bf53b1): `make osc` draws and
+Both were run on a fresh clone with an empty HOME (commit 3244e8c): `make osc` draws and
 extracts the cells and builds the control logic's simulation first, then prints band 8 at
-4.904 GHz.
+4.901 GHz, and `make test` passes 153 tests.
 
 `make layout` draws the three cells into build/layout, `make extracted` extracts them and
 merges their fingers into build/merged, `make merge-check` compares each cell's own bench on

@@ -293,17 +293,17 @@ window. On the earlier tail it spread from 0.542 to 0.634 V, only 1.9 mV above 0
 
 The sign-off run draws six mismatch samples of the tune testbench at typical, shown in the
 band_overlap_mismatch row above. `make mismatch` draws six more at slow_cold and at fast_hot.
-Its last run, on commit 4094aeb's circuit (beside the crossings run), solved every operating
+Its last run, on commit 4d973e1 (beside the schematic run), solved every operating
 point and read all 32 transients of each sample:
 
 | corner | least overlap, % of step | lowest, GHz | highest, GHz | Kvco ratio |
 |---|---|---|---|---|
-| slow_cold, nominal | 36.1 | 4.368 | 5.620 | 1.568 |
-| slow_cold, 6 samples | 35.8 to 36.3 | 4.366 to 4.369 | 5.612 to 5.626 | 1.564 to 1.570 |
-| fast_hot, nominal | 60.9 | 4.476 | 5.476 | 1.356 |
-| fast_hot, 6 samples | 60.5 to 61.1 | 4.473 to 4.479 | 5.468 to 5.481 | 1.356 to 1.359 |
+| slow_cold, nominal | 35.5 | 4.364 | 5.609 | 1.566 |
+| slow_cold, 6 samples | 35.2 to 36.2 | 4.361 to 4.366 | 5.598 to 5.615 | 1.561 to 1.570 |
+| fast_hot, nominal | 60.1 | 4.475 | 5.477 | 1.356 |
+| fast_hot, 6 samples | 60.2 to 61.0 | 4.469 to 4.478 | 5.467 to 5.483 | 1.354 to 1.360 |
 
-Every sample meets every row. The least overlap of any sample, 35.8% at slow_cold, is over the
+Every sample meets every row. The least overlap of any sample, 35.2% at slow_cold, is over the
 specification's 30% and under the 50% goal.
 
 ## Not met or not run
