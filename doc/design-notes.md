@@ -668,3 +668,13 @@ swing in the specification's window.
 0.617 V at the five crossings (tail codes 5, 6, 6, 4 and 3), at least 43 mV inside both ends of
 the window, where the earlier tail read 0.542 to 0.634 V. Start-up at the lowest code is faster
 with ten units always on (9.38 ns at ss, 1.08 V, 85 C, was 9.82 ns).
+
+### Stretch phase noise lost at typical
+The stretch row (-110 dBc/Hz, gates nothing) was met at typical (-110.2 dBc/Hz) before the
+trim step was halved, and reads -109.9 dBc/Hz after it (clean-clone CI run of 4d973e1). The
+model picks the tail code whose modelled amplitude, 4/pi times the tail current times Rp, is
+nearest 0.6 V. That amplitude runs below the transistors' swing (0.51 V at code 7 at typical,
+where the trimmed transistors swing 0.62 V at code 4), so the model takes the highest code at
+every corner, and the highest code now carries 13.5 units where it carried 15. The binding
+row keeps 2.8 dB of margin. Phase noise taken from the oscillating state would remove the
+amplitude estimate and is not built yet.
