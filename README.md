@@ -257,7 +257,8 @@ The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit
 (`.ci/run` with an empty HOME), reads SIGNOFF PASS: every row above is met at its corners on
 the true extraction and each of its three planted faults is caught. signoff/pending holds the
 listed model fault, which no check runs, and the RF wiring aim. The drawn cells' own
-configurations read SIGNOFF PASS in the same run. The stretch row for phase noise is printed
+configurations read SIGNOFF PASS in the same run, and the clean-clone CI run of commit
+bf150e3, which differs from it only in documents, read the same figures. The stretch row for phase noise is printed
 and gates nothing. Two aims that no row judges are missed: all RF wiring at most 5% of the
 tank's loss (9.0% at band 15 after three attempts, with the varactor well 10.4% more), and a
 least overlap of 50% (35.5% at slow_cold). The trimmed swing keeps at least 43 mV inside its
@@ -293,14 +294,12 @@ configuration in signoff/.
 ## CI time
 
 CI aims at 30 minutes on 8 cores and does not reach it. The last whole CI run, `.ci/run` on a
-clean clone of commit 4094aeb, took 38 minutes (2251 s) on 8 cores, beside the end of the
-mismatch run and the schematic run on three cores: 1557 s for the rows of
-signoff/masvarel.toml and 629 s for its three faults, nearly all of it the model fault's. The
-tests, drawing, extraction and merge check take under a minute, and the drawn cells' own
-configurations 20 s together. The clean-clone CI run of commit 0769a15, which differs from
-4094aeb only in documents and a name in the finger merge, took 33 minutes (2005 s) with nothing
-beside it (1337 s for the rows and 598 s for the faults) and read the same figure for every
-row.
+clean clone of commit bf150e3 with nothing beside it, took 38 minutes (2250 s): 1545 s for the
+rows of signoff/masvarel.toml and 632 s for its three faults, nearly all of it the model
+fault's. The tests, drawing, extraction and merge check take under a minute, and the drawn
+cells' own configurations 20 s together. It read the same figure for every row as the
+clean-clone CI run of commit 4d973e1 (the same circuit), which took 4282 s beside the
+crossings, mismatch, rf-loss and schematic runs.
 
 Each ngspice run uses one thread, signoff runs up to eight jobs at once, and the model bench
 runs up to five ngspice runs of its own. The rows start in the specification's order, up to
