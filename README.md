@@ -246,10 +246,11 @@ Each is a patch that signoff applies to a copy, never a switch in the product:
   4d973e1), against -106.
 - tests/faults/tail_leg_width.patch, a listed miss with no [[fault]] entry, listed in
   signoff/pending: one always-on tail leg typed as 140 um wide in place of 14 um. On the
-  previous tail (70 um for 7 um) it read model_agreement 1.534% at typical and 3.555% at
-  slow_cold, but one fast_hot reading failed as unsettled, which signoff counts as an error of
-  the fault run, not a catch. It has not been run on the present tail (design notes, The model
-  fault).
+  present tail (`signoff sim` of the model bench on a patched copy of commit bc1f26e) it read
+  model_agreement 1.655% at typical and 3.105% at slow_cold, against 1.5%, but the fast_hot
+  run stopped on an unsettled reading (1.012 MHz between two 10-period windows, against
+  1 MHz), which signoff counts as an error of the fault run, not a catch. The previous tail
+  read 1.534% and 3.555% with the same stop at fast_hot (design notes, The model fault).
 
 ### Verdict
 

@@ -385,8 +385,10 @@ typical and 3.555% at slow_cold in the CI run that held it as a [[fault]] entry,
 reading at fast_hot was unsettled by 1.1 MHz, and signoff counts a row with a run that gives
 no value as an error of the fault run, not as a catch. The same leg at 35 um read 2.804% at
 slow_cold and 0.752% at fast_hot. tests/faults/tail_leg_width.patch is now remade for the
-present tail (one leg 140 um for 14 um) and kept as a listed miss with no entry; it has not
-been run on this tail.
+present tail (one leg 140 um for 14 um) and kept as a listed miss with no entry. On the
+tail with ten always-on units (`signoff sim` of the model bench on a patched copy of commit
+bc1f26e) it read 1.655% at typical and 3.105% at slow_cold, and the fast_hot run stopped on a
+reading unsettled by 1.012 MHz, so it stays a listed miss.
 
 With phase_noise met, the fault that stands is tests/faults/bias_cap_digit.patch: the quiet
 bias line's MIM typed 8 um square for 80 um. tail_noise at tail code 7 read 118, 96 and 149
