@@ -637,13 +637,14 @@ band 15.
 
 ### Trimmed swing over supply and temperature
 The trim sets the tail code at 27 C and 1.2 V, so the trimmed swing moves with whatever the
-swing at a fixed code does over supply and temperature. On a copy of the crossings' extracted
-cells (band 8, tail code 4, swing at each condition over the swing at 27 C and 1.2 V on the
-same process and passives), it fell to 0.889 at ss, 1.08 V, 85 C and rose to 1.075 at ff,
+swing at a fixed code does over supply and temperature. On a copy of the extracted cells of
+the crossings run of commit 4094aeb's circuit (the trim bench's part deck at band 8, tail code
+4, swing at each condition over the swing at 27 C and 1.2 V on the same process and passives),
+it fell to 0.889 at ss, 1.08 V, 85 C and rose to 1.075 at ff,
 1.32 V, -40 C. Two causes add up. The legs' drains follow VDD, and their output conductance
 raised the tail current 11.6% from 1.08 to 1.32 V at ss, 85 C. Longer legs barely help: a DC
-sweep of one leg from 0.24 to 0.54 V moved its current 12.7% at 14/0.6 um and 10.1% at
-28/1.2 um. The tank's loss also grows with temperature, and the swing per milliampere of tail
+sweep of one leg from 0.24 to 0.54 V at ss, 85 C moved its current 12.7% at 14/0.6 um and
+10.1% at 28/1.2 um. The tank's loss also grows with temperature, and the swing per milliampere of tail
 was 6% lower at 85 C and 6% higher at -40 C than at 27 C.
 
 The reference now loses a share of IREF that grows with VDD and falls with temperature. The
@@ -664,7 +665,6 @@ could land 4% away from its target. The legs are now ten always-on units and tri
 1 and 1/2 units, so code 4 still carries 12 units and a step is about 4%. The trim aims at
 0.62 V (trim.py, PRODUCTION_SWING), which centres the range of 0.94 to 1.00 of the trimmed
 swing in the specification's window.
-
 
 `make crossings` on commit 4d973e1 read a trimmed swing of 0.604, 0.615, 0.600, 0.583 and
 0.617 V at the five crossings (tail codes 5, 6, 6, 4 and 3), at least 43 mV inside both ends of
