@@ -239,7 +239,8 @@ Each is a patch that signoff applies to a copy, never a switch in the product:
   pull-down gates float. Caught by LVS.
 - tests/faults/search_compare.patch (signoff/masvarel.toml): the band search's last compare
   turned round, so that it keeps the neighbouring band farther from the target. Caught by
-  logic_bench: 110 failures in the fault's copy (CI run of commit 4d973e1).
+  logic_bench: 112 failures in the fault's copy (CI run of commit bf150e3, on the band table
+  remade from the model bench of commit 4d973e1; 110 on the earlier table).
 - tests/faults/bias_cap_digit.patch (signoff/masvarel.toml): the tail's quiet bias-line MIM
   typed 8 um square in place of 80 um. Caught by phase_noise: in the fault's copy it read
   -102.5, -108.4 and -100.5 dBc/Hz at typical, slow_cold and fast_hot (CI run of commit

@@ -84,7 +84,7 @@ search, stays high through the last count, and falls when b holds the result. Th
 CTRL through the loop filter's 1 kOhm and 20 pF, about 20 ns a time constant. A 0.4 V step
 needs 120 ns to come within 1 mV, and HOLD_WAIT = 32 gives 320 ns at 100 MHz (2.7 times
 that). After a band change X settles in 11.1 ns at slow_cold on the extracted cells (startup
-bench, `signoff sim` on commit 4094aeb's circuit, 11.05 ns), and BAND_WAIT = 4 gives 40 ns at
+bench in the clean-clone CI run of commit 4d973e1, 11.09 ns), and BAND_WAIT = 4 gives 40 ns at
 100 MHz (3.6 times that). Both margins grow at a slower reference.
 
 ### Clock crossing
@@ -136,16 +136,17 @@ an output that is not 0.
 Both run with `make ctrl`, which is `signoff sim signoff/masvarel.toml ctrl --out build/ctrl`
 (command bench ctrl, tb/ctrl.sh). A run on the band table from the tune bench's extracted
 runs read the figures below. The table is now the model's (Band table, below), and the ctrl
-bench on it read failures = 0 and reset_unknowns = 0, and 110 failures with the logic fault
-applied to a copy (band table from the model bench on commit b0166ff, `make ctrl`).
+bench on it read failures = 0 and reset_unknowns = 0, and 112 failures with the logic fault
+applied to a copy (band table from the model bench of the clean-clone CI run of commit
+4d973e1, ctrl bench in the clean-clone CI run of commit bf150e3).
 
 | Figure | Value | Row |
 |---|---|---|
 | failures | 0 | logic_bench |
 | reset_unknowns | 0 | logic_reset |
-| counts checked | 1113 | |
-| closed-loop searches that miss the margin | 30 of 56 | |
-| least distance of the needed CTRL from either end, targets not placed at the range's ends | 15.6% of the range | |
+| counts checked | 1114 | |
+| closed-loop searches that miss the margin | 23 of 56 | |
+| least distance of the needed CTRL from either end, targets not placed at the range's ends | 15.6% of the range, on the table of commit b0166ff | |
 
 Both testbenches were also run once, outside CI, on the routed netlist (build/flow's
 6_final.v with the kit's cell models, no delays), and read reset_unknowns = 0 and
@@ -159,8 +160,8 @@ which must print `f_bNN_c0p2_ghz` and `f_bNN_c1p0_ghz` for bands 00 to 15. A mis
 a garbled line or a value that is not a positive number stops the generator, and the old
 table stays. `make band-table` reads the model bench's logs from the last whole run
 (build/signoff/masvarel/spec/model/CORNER/command.log). The committed table holds the model's
-frequencies from `signoff sim signoff/masvarel.toml model --corner typical,slow_cold,fast_hot`
-on commit b0166ff, the first run on the re-centred extraction, and its header names that run.
+frequencies from the model bench of the clean-clone CI run of commit 4d973e1 (`signoff run
+signoff/masvarel.toml`), and its header names that run.
 To take
 other logs, give them on the command line:
 
@@ -212,4 +213,4 @@ minutes on two cores) each read:
 
 tests/faults/search_compare.patch turns the last compare of the search round, so that the
 neighbour whose count is farther from the target is kept. The ctrl bench catches it through
-logic_bench (110 failures when applied to a copy, on the present band table).
+logic_bench (112 failures when applied to a copy, on the present band table).
