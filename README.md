@@ -38,8 +38,9 @@ a 146 uA unit above ten always-on units, and EN starts the tail. The control vol
 - vco_tail: a mirror of 100 uA, ten always-on units and binary groups of 2, 1 and 1/2 units,
   each unit a 14/0.6 um leg. Two small NMOS sinks take a share of IREF from the reference
   diode, one in triode with its gate on VDD and one near threshold with its gate on a VDD / 2
-  divider, so that the current falls with VDD and rises with temperature. This holds the
-  trimmed swing over the supply and temperature range. The legs' gates never switch: they sit on a bias line filtered by
+  divider. The reference then falls with VDD, against the legs' own rise, and rises with
+  temperature, against the tank's loss, which holds the trimmed swing over the supply and
+  temperature range. The legs' gates never switch: they sit on a bias line filtered by
   a 0.15/4 um PMOS in weak inversion and a 9.6 pF MIM, so the reference diode's 1 MHz noise is
   filtered before the mirror multiplies it, and a transmission gate ties the line to the diode
   in standby. EN and T[2:0] switch the groups at their drains, one NMOS between TAIL and each
