@@ -297,9 +297,9 @@ configuration in signoff/.
 ## CI time
 
 CI aims at 30 minutes on 8 cores and does not reach it. The last whole CI run, `.ci/run` on a
-clean clone of commit bf150e3 with nothing beside it, took 38 minutes (2250 s): 1545 s for the
-rows of signoff/masvarel.toml and 632 s for its three faults, nearly all of it the model
-fault's. The tests, drawing, extraction and merge check take under a minute, and the drawn
+clean clone of commit d23d428 with nothing beside it, took 35 minutes (2077 s): 1372 s for the
+rows of signoff/masvarel.toml and 638 s for its three faults, nearly all of it the model
+fault's (2250 s for commit bf150e3, with the same figures). The tests, drawing, extraction and merge check take under a minute, and the drawn
 cells' own configurations 20 s together. It read the same figure for every row as the
 clean-clone CI run of commit 4d973e1 (the same circuit), which took 4282 s beside the
 crossings, mismatch, rf-loss and schematic runs.
