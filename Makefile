@@ -99,15 +99,22 @@ datasheet:
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py $(RUN) --name "$(RUN_NAME)"
 
-# band table for the logic testbench, from the model bench's logs of the last whole run
-# (BAND_LOGS="typical=LOG slow_cold=LOG fast_hot=LOG" takes other logs)
-MODEL_LOGS := build/signoff/masvarel/spec/model
-BAND_LOGS ?= typical=$(MODEL_LOGS)/typical/command.log slow_cold=$(MODEL_LOGS)/slow_cold/command.log \
-  fast_hot=$(MODEL_LOGS)/fast_hot/command.log
+# tuning curves of every band on the extracted cells at the three corners, outside CI
+# (144 transients a corner on eight workers, run one corner after another)
+CURVES := build/curves
+curves: setup layout extracted cosim
+	for corner in typical slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) curve --corner $$corner --out $(CURVES)/$$corner || exit 1; \
+	done
 
-.PHONY: band-table ctrl flow
+# band table for the logic testbench, from the curve bench's logs, named by RUN_NAME
+# (BAND_LOGS="typical=LOG slow_cold=LOG fast_hot=LOG" takes other logs)
+BAND_LOGS ?= $(foreach corner,typical slow_cold fast_hot,$(corner)=$(CURVES)/$(corner)/spec/curve/$(corner)/command.log)
+
+.PHONY: curves band-table ctrl flow
 band-table:
-	$(PYTHON) python/masvarel/band_table.py $(BAND_LOGS) -o tb/band_table.svh
+	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to the command and commit of the curve runs"; exit 1; }
+	$(PYTHON) python/masvarel/band_table.py $(BAND_LOGS) --run "$(RUN_NAME)" -o tb/band_table.svh
 
 # control logic: its Icarus testbenches, and the stock OpenROAD flow with its timing
 ctrl:

@@ -4,16 +4,18 @@
 
 module vco_ctrl_tb;
 
-  // The reference runs at 40 MHz in this testbench.
+  // reference and window, 5 MHz of VCO frequency a count
   parameter real REF_MHZ = 40.0;
   parameter int WINDOW = 256;
   localparam real REF_PERIOD = 1000.0 / REF_MHZ;
+  // CTRL that the synthesizer holds during a search
+  parameter real CTRL_HELD = 0.6;
   localparam int COUNT_BITS = 12;
   localparam int BANDS = 16;
   localparam int CORNERS = 3;
+  localparam int POINTS = 9;
 
   // loop filter: 1 kOhm and 20 pF when held, the closed loop otherwise
-  localparam real CTRL_HELD = 0.6;
   localparam real HOLD_TAU = 20.0;
   localparam real LOOP_TAU = 2000.0;
   localparam real CTRL_RAIL = 1.2;
@@ -22,7 +24,7 @@ module vco_ctrl_tb;
   // X and bias settling after a band change, with the 2x margin that the waits must keep
   localparam real BAND_SETTLE_NS = 2 * 11.1;
 
-  // A chosen band must hold the target at least 10% of its CTRL range from either end.
+  // A chosen band must hold the target at least 10% of its frequency range inside either end.
   localparam real MARGIN = 0.1;
 
   // DUT
@@ -37,14 +39,15 @@ module vco_ctrl_tb;
 
   vco_ctrl #(.WINDOW(WINDOW), .COUNT_BITS(COUNT_BITS)) dut (.*);
 
-  // band table
+  // band table: each band's frequency at POINTS control voltages, from the extracted transistors
   string corner_name [0:CORNERS-1];
-  real f_c0p2 [0:CORNERS*BANDS-1];
-  real f_c1p0 [0:CORNERS*BANDS-1];
+  real ctrl_point [0:POINTS-1];
+  real f_ghz [0:CORNERS*BANDS*POINTS-1];
   `include "band_table.svh"
 
   int corner = 0;
   int failures = 0;
+  real least_inside = 1.0;
   bit closed_loop = 1'b0;
   bit quiet = 1'b0;
   int closed_searches = 0, closed_misses = 0;
@@ -60,13 +63,17 @@ module vco_ctrl_tb;
     end
   endtask
 
-  // VCO from the table, linear in CTRL
+  // VCO from the table, linear between its points and along the end segments beyond them
+  function automatic real point_ghz(input int band, input int point);
+    return f_ghz[(corner * BANDS + band) * POINTS + point];
+  endfunction
+
   function automatic real top(input int band);
-    return f_c0p2[corner * BANDS + band];
+    return point_ghz(band, 0);
   endfunction
 
   function automatic real bottom(input int band);
-    return f_c1p0[corner * BANDS + band];
+    return point_ghz(band, POINTS - 1);
   endfunction
 
   function automatic real clamp(input real value, input real low, input real high);
@@ -74,11 +81,18 @@ module vco_ctrl_tb;
   endfunction
 
   function automatic real vco_ghz(input int band, input real ctrl_v);
-    return top(band) + (bottom(band) - top(band)) * (clamp(ctrl_v, 0.0, CTRL_RAIL) - 0.2) / 0.8;
+    real v = clamp(ctrl_v, 0.0, CTRL_RAIL);
+    int point = 0;
+    while (point < POINTS - 2 && v > ctrl_point[point + 1]) point++;
+    return point_ghz(band, point) + (point_ghz(band, point + 1) - point_ghz(band, point))
+           * (v - ctrl_point[point]) / (ctrl_point[point + 1] - ctrl_point[point]);
   endfunction
 
   function automatic real ctrl_for(input int band, input real ghz);
-    return 0.2 + 0.8 * (top(band) - ghz) / (top(band) - bottom(band));
+    int point = 0;
+    while (point < POINTS - 2 && ghz < point_ghz(band, point + 1)) point++;
+    return ctrl_point[point] + (ctrl_point[point + 1] - ctrl_point[point])
+           * (point_ghz(band, point) - ghz) / (point_ghz(band, point) - point_ghz(band, point + 1));
   endfunction
 
   // CTRL from the loop filter, exact between events
@@ -106,11 +120,17 @@ module vco_ctrl_tb;
   // clocks: FDIV at f_VCO / 32 with its own edges
   always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
 
+  bit table_loaded = 1'b0;
   real fdiv_half = 3.0;
-  initial forever begin
-    advance_ctrl();
-    fdiv_half = 16.0 / vco_ghz(model_band, ctrl);
-    #(fdiv_half) fdiv = ~fdiv;
+
+  // start FDIV once the table is loaded, since an empty table has no frequency
+  initial begin
+    wait (table_loaded);
+    forever begin
+      advance_ctrl();
+      fdiv_half = 16.0 / vco_ghz(model_band, ctrl);
+      #(fdiv_half) fdiv = ~fdiv;
+    end
   end
 
   // monitor the hold, the settling and the counts
@@ -258,7 +278,7 @@ module vco_ctrl_tb;
 
   task automatic run_search(input real ghz, input int edge_band, input string label);
     int cycles, band;
-    real ctrl_needed, low, high;
+    real ctrl_needed, depth, wanted;
     wanted_ghz = ghz;
     search_missed = 1'b0;
     advance_ctrl();
@@ -278,26 +298,28 @@ module vco_ctrl_tb;
     if (ctrl_hold !== 1'b0) fail($sformatf("%s: ctrl_hold stays high after the search", label));
     if (t !== 3'd4 || en !== 1'b1) fail($sformatf("%s: the search moved t or en", label));
 
-    // judge the band at the CTRL that the closed loop will need
+    // judge the band by how far inside its ends the target lies, and at the CTRL it will need
     band = b;
     ctrl_needed = ctrl_for(band, ghz);
+    depth = ghz - bottom(band) < top(band) - ghz ? ghz - bottom(band) : top(band) - ghz;
+    depth = depth / (top(band) - bottom(band));
     if (edge_band >= 0) begin
       // No band holds a target this close to the range's end with the margin.
-      low = 0.2;
-      high = 1.0;
+      wanted = 0.0;
       if (band != edge_band) fail($sformatf("%s: band %0d, expected %0d", label, band, edge_band));
     end else begin
-      low = 0.2 + 0.8 * MARGIN;
-      high = 1.0 - 0.8 * MARGIN;
+      wanted = MARGIN;
+      if (!closed_loop && depth < least_inside) least_inside = depth;
     end
     if (closed_loop) begin
       closed_searches++;
-      if (ctrl_needed < low || ctrl_needed > high) closed_misses++;
-    end else if (ctrl_needed < low || ctrl_needed > high)
-      fail($sformatf("%s: %.4f GHz in band %0d needs CTRL %.3f V, outside %.2f to %.2f V",
-                     label, ghz, band, ctrl_needed, low, high));
+      if (depth < wanted) closed_misses++;
+    end else if (depth < wanted)
+      fail($sformatf("%s: %.4f GHz in band %0d lies %.1f%% of its range inside its ends (CTRL %.3f V), under %.0f%%",
+                     label, ghz, band, 100 * depth, ctrl_needed, 100 * wanted));
     if (!quiet)
-      $display("  %-22s %.4f GHz: band %2d, CTRL %.3f V", label, ghz, band, ctrl_needed);
+      $display("  %-22s %.4f GHz: band %2d, %5.1f%% inside, CTRL %.3f V", label, ghz, band, 100 * depth,
+               ctrl_needed);
 
     // the result holds once the loop closes
     repeat (3) @(negedge clk_ref);
@@ -307,8 +329,8 @@ module vco_ctrl_tb;
   // targets: the band's range, edges and boundaries
   task automatic run_targets;
     real centre, range;
-    for (int i = 0; i <= 6; i++)
-      run_search(4.75 + 0.05 * i, -1, $sformatf("range %0d", i));
+    for (int i = 0; i <= 30; i++)
+      run_search(4.75 + 0.01 * i, -1, $sformatf("%0d MHz", 4750 + 10 * i));
     range = top(0) - bottom(0);
     run_search(top(0) - 0.02 * range, 0, "top of band 0");
     run_search(top(0) - 0.15 * range, -1, "near top of band 0");
@@ -326,9 +348,13 @@ module vco_ctrl_tb;
   initial begin
     int previous;
     load_band_table();
-    for (int index = 0; index < CORNERS * BANDS; index++)
-      if (!(f_c0p2[index] > f_c1p0[index] && f_c1p0[index] > 1.0))
+    for (int point = 1; point < POINTS; point++)
+      if (!(ctrl_point[point] > ctrl_point[point - 1]))
+        $fatal(1, "the band table's control points do not rise at point %0d", point);
+    for (int index = 0; index < CORNERS * BANDS * POINTS; index++)
+      if (!(f_ghz[index] > 1.0 && (index % POINTS == 0 || f_ghz[index] < f_ghz[index - 1])))
         $fatal(1, "band table entry %0d does not fall with CTRL", index);
+    table_loaded = 1'b1;
 
     // reset
     #(3 * REF_PERIOD) rst_n = 1'b1;
@@ -354,10 +380,11 @@ module vco_ctrl_tb;
     advance_ctrl();
     run_targets();
     closed_loop = 1'b0;
-    $display("closed-loop searches whose band misses the CTRL margin: %0d of %0d",
+    $display("closed-loop searches whose band misses the margin: %0d of %0d",
              closed_misses, closed_searches);
     if (closed_misses == 0) fail("every search with the loop left closed found a band with margin");
 
+    $display("least_inside_pct = %.2f", 100 * least_inside);
     $display("counts = %0d", windows);
     $display("failures = %0d", failures);
     $finish;

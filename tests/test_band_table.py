@@ -18,12 +18,14 @@ def arguments(typical="typical", slow_cold="fast", fast_hot="typical"):
     return [f"typical={case(typical)}", f"slow_cold={case(slow_cold)}", f"fast_hot={case(fast_hot)}"]
 
 
-def test_known_log_reads_every_band():
+def test_known_log_reads_every_point():
     table = band_table.parse_log(Path(case("typical")).read_text())
-    assert len(table) == 32
+    assert len(table) == 16 * 9
     assert table[0, "c0p2"] == 5.5
+    assert table[0, "c0p6"] == 5.47
     assert table[0, "c1p0"] == 5.38
     assert table[15, "c0p2"] == pytest.approx(4.45)
+    assert table[15, "c0p6"] == pytest.approx(4.42)
     assert table[15, "c1p0"] == pytest.approx(4.33)
 
 
@@ -34,11 +36,16 @@ def test_table_keeps_each_corner_apart():
     assert lines[1] == f"//   typical: {case('typical')}"
     assert lines[2] == f"//   slow_cold: {case('fast')}"
     assert '  corner_name[1] = "slow_cold";' in lines
-    assert "  f_c0p2[0] = 5.5;" in lines
-    assert "  f_c1p0[15] = 4.33;" in lines
-    assert "  f_c0p2[16] = 5.4;" in lines
-    assert "  f_c1p0[31] = 4.325;" in lines
-    assert "  f_c0p2[32] = 5.5;" in lines
+    assert "  ctrl_point[0] = 0.2;" in lines
+    assert "  ctrl_point[4] = 0.6;" in lines
+    assert "  ctrl_point[8] = 1.0;" in lines
+    assert "  f_ghz[0] = 5.5;" in lines
+    assert "  f_ghz[4] = 5.47;" in lines
+    assert "  f_ghz[8] = 5.38;" in lines
+    assert "  f_ghz[143] = 4.33;" in lines
+    assert "  f_ghz[144] = 5.4;" in lines
+    assert "  f_ghz[287] = 4.325;" in lines
+    assert "  f_ghz[288] = 5.5;" in lines
 
 
 @pytest.mark.parametrize("name, words", [
@@ -46,6 +53,8 @@ def test_table_keeps_each_corner_apart():
     ("garbled", "is not a number"),
     ("nan", "not a frequency"),
     ("short_name", "garbled line"),
+    ("rising", "band 4 does not fall from c0p6 to c0p7"),
+    ("unknown_point", "c1p1 is not a control point"),
 ])
 def test_bad_log_fails(name, words):
     with pytest.raises(BandTableError, match=words):
@@ -68,3 +77,10 @@ def test_failed_run_keeps_the_old_table(tmp_path):
     assert output.read_text() == "old\n"
     assert band_table.main(arguments() + ["-o", str(output)]) == 0
     assert output.read_text().startswith("// Band table")
+
+
+def test_run_name_goes_in_the_header(tmp_path):
+    output = tmp_path / "band_table.svh"
+    assert band_table.main(arguments() + ["--run", "make curves, commit 1234abc", "-o", str(output)]) == 0
+    assert "// Run: make curves, commit 1234abc" in output.read_text().splitlines()
+    assert band_table.main(arguments() + ["--run", "-o", str(output)]) == 2
