@@ -83,7 +83,7 @@ rf-loss: setup layout extracted cosim
 	signoff sim $(CONFIG) osc startup --corner typical,slow_cold --out build/rf-loss/base
 	$(PYTHON) python/masvarel/rf_loss.py build/rf-loss/base bench/rf_paths.txt build/rf-loss/wired
 
-# the whole band search with the transistor VCO at typical, outside CI (about 2 h of one core)
+# the whole band search with the transistor VCO at typical, outside CI (about 5 h of one core)
 search: setup layout extracted cosim
 	signoff sim $(CONFIG) search --corner typical --out build/search
 

@@ -43,11 +43,12 @@ ACTRLIN [refin rstin loadin enablein searchin st2in st1in st0in sb3in sb2in sb1i
 + [dref drst dload denable dsearch dst2 dst1 dst0 dsb3 dsb2 dsb1 dsb0] ctrl_in
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 ACTRL [dref drst ddiv5 dload denable dsearch dst2 dst1 dst0 dsb3 dsb2 dsb1 dsb0]
-+ [den dhold dbusy dt2 dt1 dt0 db3 db2 db1 db0] ctrl_logic
++ [den dhold dhigh dbusy dt2 dt1 dt0 db3 db2 db1 db0] ctrl_logic
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/vco_ctrl.vvp"] delay=1p
-ACTRLOUT [den dhold dbusy dt2 dt1 dt0 db3 db2 db1 db0] [enin holdout busyout t2in t1in t0in b3in b2in b1in b0in] ctrl_out
+ACTRLOUT [den dhold dhigh dbusy dt2 dt1 dt0 db3 db2 db1 db0] [enin holdout highout busyout t2in t1in t0in b3in b2in b1in b0in] ctrl_out
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 RHOLD holdout 0 1meg
+RHIGH highout 0 1meg
 RBUSY busyout 0 1meg
 
 * kit buffers onto the macro's pins

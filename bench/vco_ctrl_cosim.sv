@@ -8,12 +8,12 @@ module vco_ctrl_cosim #(
   parameter int TARGET = 0
 ) (
   input  wire [12:0] pins_in,
-  output wire [9:0]  pins_out
+  output wire [10:0] pins_out
 );
 
   logic [3:0] b;
   logic [2:0] t;
-  logic en, ctrl_hold, busy;
+  logic en, ctrl_hold, ctrl_high, busy;
 
   // {clk_ref, rst_n, fdiv, load, enable_set, search, trim_set[2:0], band_set[3:0]}
   vco_ctrl #(.WINDOW(WINDOW)) ctrl (
@@ -30,11 +30,12 @@ module vco_ctrl_cosim #(
     .t(t),
     .en(en),
     .ctrl_hold(ctrl_hold),
+    .ctrl_high(ctrl_high),
     .busy(busy)
   );
 
-  // {en, ctrl_hold, busy, t[2:0], b[3:0]}
-  assign pins_out = {en, ctrl_hold, busy, t, b};
+  // {en, ctrl_hold, ctrl_high, busy, t[2:0], b[3:0]}
+  assign pins_out = {en, ctrl_hold, ctrl_high, busy, t, b};
 
   // log each band the logic sets, for the search run's record
   always @(b or busy) $display("vco_ctrl at %0t ps: band %0d, busy %b", $time, b, busy);

@@ -4,7 +4,8 @@ Design review
 The plan's review worked concrete cases through the plan by hand before design work began
 (R1 to R9), and a second reading of the plan added cases S1 to S4. Neither was simulated.
 A second review of the first circuit at conditions outside its corners added R10 to R18, and a
-review of the signed-off layouts and their extraction added R19 to R24.
+review of the signed-off layouts and their extraction added R19 to R24, and the band search
+run on the transistors' tuning curves added R25.
 Each case was then run here on the shortest bench that shows it, the model's and the control
 logic's once those parts were built. The table keeps each
 finding with its failing case, its severity, the fix taken (or the reason for none) and the
@@ -290,3 +291,9 @@ test or run that now covers it. Every run named here is part of
        steps are 71.6 fF against 70.1 fF drawn, so series_span keeps the plan's limit, which
        band_overlap covers. Open for series_span.
      - core_gneg and series_span in CI; startup and band_overlap in ``signoff run``.
+   * - R25
+     - A target just above a band's top is kept in that band, since f(0.6 V) lies near each
+       band's top on the transistors.
+     - high
+     - Each band is counted at CTRL 0.2 and 1.0 V, sums compared.
+     - ctrl bench on the transistors' curves, 40 and 100 MHz.

@@ -11,20 +11,21 @@ module vco_ctrl_reset_tb;
   logic [11:0] target = 'x;
   logic [3:0] b;
   logic [2:0] t;
-  logic en, ctrl_hold, busy;
+  logic en, ctrl_hold, ctrl_high, busy;
 
   vco_ctrl dut (.*);
 
-  wire [9:0] outputs = {b, t, en, ctrl_hold, busy};
-  logic [9:0] unknown = '0;
+  wire [10:0] outputs = {b, t, en, ctrl_hold, ctrl_high, busy};
+  logic [10:0] unknown = '0;
   int wrong = 0;
 
   // note every output bit that is X or Z, and every one that is not its reset value
   task automatic check(input string step);
-    for (int i = 0; i < 10; i++)
+    for (int i = 0; i < 11; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
     if (outputs !== '0) wrong++;
-    $display("%-40s b %b t %b en %b ctrl_hold %b busy %b", step, b, t, en, ctrl_hold, busy);
+    $display("%-40s b %b t %b en %b ctrl_hold %b ctrl_high %b busy %b", step, b, t, en, ctrl_hold, ctrl_high,
+             busy);
   endtask
 
   initial begin
@@ -48,7 +49,7 @@ module vco_ctrl_reset_tb;
     join
     check("released, inputs idle");
 
-    // reset in the middle of a search
+    // reset in the middle of a search, with CTRL held at its high end
     fork
       forever #12.5 clk_ref = ~clk_ref;
       forever #2.9 fdiv = ~fdiv;
@@ -58,9 +59,9 @@ module vco_ctrl_reset_tb;
         repeat (2) @(negedge clk_ref);
         search = 1'b1;
         @(negedge clk_ref) search = 1'b0;
-        repeat (50) @(negedge clk_ref);
-        if (busy !== 1'b1 || ctrl_hold !== 1'b1) begin
-          $display("the search did not start");
+        repeat (350) @(negedge clk_ref);
+        if (busy !== 1'b1 || ctrl_hold !== 1'b1 || ctrl_high !== 1'b1) begin
+          $display("the search did not reach its first count at the high end");
           wrong++;
         end
         #3 rst_n = 1'b0;

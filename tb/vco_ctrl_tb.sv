@@ -8,14 +8,14 @@ module vco_ctrl_tb;
   parameter real REF_MHZ = 40.0;
   parameter int WINDOW = 256;
   localparam real REF_PERIOD = 1000.0 / REF_MHZ;
-  // CTRL that the synthesizer holds during a search
-  parameter real CTRL_HELD = 0.6;
   localparam int COUNT_BITS = 12;
   localparam int BANDS = 16;
   localparam int CORNERS = 3;
   localparam int POINTS = 9;
 
-  // loop filter: 1 kOhm and 20 pF when held, the closed loop otherwise
+  // loop filter: 1 kOhm and 20 pF when held at either end of CTRL, the closed loop otherwise
+  localparam real HOLD_LOW = 0.2;
+  localparam real HOLD_HIGH = 1.0;
   localparam real HOLD_TAU = 20.0;
   localparam real LOOP_TAU = 2000.0;
   localparam real CTRL_RAIL = 1.2;
@@ -35,7 +35,7 @@ module vco_ctrl_tb;
   logic [COUNT_BITS-1:0] target = '0;
   logic [3:0] b;
   logic [2:0] t;
-  logic en, ctrl_hold, busy;
+  logic en, ctrl_hold, ctrl_high, busy;
 
   vco_ctrl #(.WINDOW(WINDOW), .COUNT_BITS(COUNT_BITS)) dut (.*);
 
@@ -96,14 +96,18 @@ module vco_ctrl_tb;
   endfunction
 
   // CTRL from the loop filter, exact between events
-  real ctrl = CTRL_HELD, ctrl_time = 0.0, wanted_ghz = 4.9;
-  bit model_held = 1'b0;
+  real ctrl = 0.6, ctrl_time = 0.0, wanted_ghz = 4.9;
+  bit model_held = 1'b0, model_high = 1'b0;
   int model_band = 0;
+
+  function automatic real held_level(input logic high);
+    return high === 1'b1 ? HOLD_HIGH : HOLD_LOW;
+  endfunction
 
   task automatic advance_ctrl;
     real goal, tau;
     if (model_held) begin
-      goal = CTRL_HELD;
+      goal = held_level(model_high);
       tau = HOLD_TAU;
     end else begin
       goal = clamp(ctrl_for(model_band, wanted_ghz), 0.0, CTRL_RAIL);
@@ -112,10 +116,11 @@ module vco_ctrl_tb;
     ctrl = goal + (ctrl - goal) * $exp(-($realtime - ctrl_time) / tau);
     ctrl_time = $realtime;
     model_held = ctrl_hold === 1'b1 && !closed_loop;
+    model_high = ctrl_high === 1'b1;
     model_band = $isunknown(b) ? 0 : b;
   endtask
 
-  always @(ctrl_hold or b) advance_ctrl();
+  always @(ctrl_hold or ctrl_high or b) advance_ctrl();
 
   // clocks: FDIV at f_VCO / 32 with its own edges
   always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
@@ -134,45 +139,64 @@ module vco_ctrl_tb;
   end
 
   // monitor the hold, the settling and the counts
-  real band_time = 0.0, hold_time = 0.0;
-  real ctrl_error [0:3];
-  logic [3:0] window_band;
-  bit in_window = 1'b0;
+  real band_time = 0.0, hold_time = 0.0, level_time = 0.0;
+  real ctrl_seen [0:3];
+  real window_level;
+  logic [3:0] window_band, pair_band;
+  logic pair_high;
+  bit in_window = 1'b0, pair_open = 1'b0;
   int windows = 0;
 
   always @(b) band_time = $realtime;
   always @(posedge ctrl_hold) hold_time = $realtime;
+  always @(ctrl_high) level_time = $realtime;
+
+  // Each band is counted once at each end of CTRL, and a search ends on a whole pair.
+  always @(posedge busy) pair_open = 1'b0;
+  always @(negedge busy)
+    if (pair_open && load !== 1'b1) fail("a search ended with a band counted at one end only");
 
   always @(negedge clk_ref) begin
-    real capture, first_edge;
-    ctrl_error[3] = ctrl_error[2];
-    ctrl_error[2] = ctrl_error[1];
-    ctrl_error[1] = ctrl_error[0];
+    real capture, first_edge, settled_from;
+    ctrl_seen[3] = ctrl_seen[2];
+    ctrl_seen[2] = ctrl_seen[1];
+    ctrl_seen[1] = ctrl_seen[0];
     advance_ctrl();
-    ctrl_error[0] = ctrl - CTRL_HELD;
+    ctrl_seen[0] = ctrl;
     if (busy === 1'b1 && ctrl_hold !== 1'b1)
       fail("ctrl_hold is low during a search");
+    if (ctrl_hold === 1'b0 && ctrl_high !== 1'b0)
+      fail("ctrl_high is not low while CTRL is not held");
 
     // The count read at the capture edge was sampled two reference periods earlier, and a bit
     // caught changing can add the FDIV edge just before that.
     if (dut.counting && !in_window) begin
       windows++;
       window_band = b;
+      window_level = held_level(ctrl_high);
       capture = $realtime - REF_PERIOD / 2;
       first_edge = capture - 2 * REF_PERIOD - 2 * fdiv_half;
+      settled_from = hold_time > level_time ? hold_time : level_time;
       if (first_edge - band_time < BAND_SETTLE_NS || first_edge - band_time < dut.BAND_WAIT * REF_PERIOD)
         fail($sformatf("count starts %.1f ns after the band change", first_edge - band_time));
-      if (first_edge - hold_time < dut.HOLD_WAIT * REF_PERIOD)
-        fail($sformatf("count starts %.1f ns after the hold", first_edge - hold_time));
+      if (first_edge - settled_from < dut.HOLD_WAIT * REF_PERIOD)
+        fail($sformatf("count starts %.1f ns after the hold or its level changed", first_edge - settled_from));
       for (int i = 0; i < 4; i++)
-        if (ctrl_error[i] > HELD_TOLERANCE || ctrl_error[i] < -HELD_TOLERANCE)
-          fail($sformatf("CTRL is %.4f V before a count", ctrl_error[i] + CTRL_HELD));
+        if (ctrl_seen[i] > window_level + HELD_TOLERANCE || ctrl_seen[i] < window_level - HELD_TOLERANCE)
+          fail($sformatf("CTRL is %.4f V before a count at %.1f V", ctrl_seen[i], window_level));
+      if (!pair_open) begin
+        pair_band = b;
+        pair_high = ctrl_high;
+      end else if (b !== pair_band || ctrl_high === pair_high) begin
+        fail($sformatf("a count in band %0d does not pair with band %0d's at its other end", b, pair_band));
+      end
+      pair_open = !pair_open;
     end
     if (dut.counting) begin
       if (ctrl_hold !== 1'b1) fail("ctrl_hold is low during a count");
       if (b !== window_band) fail("the band changes during a count");
-      if (ctrl_error[0] > HELD_TOLERANCE || ctrl_error[0] < -HELD_TOLERANCE)
-        fail($sformatf("CTRL is %.4f V during a count", ctrl));
+      if (ctrl_seen[0] > window_level + HELD_TOLERANCE || ctrl_seen[0] < window_level - HELD_TOLERANCE)
+        fail($sformatf("CTRL is %.4f V during a count at %.1f V", ctrl, window_level));
     end
     in_window = dut.counting;
   end
@@ -197,7 +221,7 @@ module vco_ctrl_tb;
 
   task automatic check_registers;
     $display("registers and enable sequencing");
-    if (b !== 4'd0 || t !== 3'd0 || en !== 1'b0 || ctrl_hold !== 1'b0 || busy !== 1'b0)
+    if (b !== 4'd0 || t !== 3'd0 || en !== 1'b0 || ctrl_hold !== 1'b0 || ctrl_high !== 1'b0 || busy !== 1'b0)
       fail("outputs after reset are not all zero");
 
     // codes at edge k, en at edge k+1
@@ -287,7 +311,7 @@ module vco_ctrl_tb;
     @(negedge clk_ref) search = 1'b0;
     if (busy !== 1'b1) fail($sformatf("%s: busy did not rise", label));
     cycles = 0;
-    while (busy === 1'b1 && cycles < 8 * (WINDOW + 64)) begin
+    while (busy === 1'b1 && cycles < 16 * (WINDOW + 64)) begin
       @(negedge clk_ref);
       cycles++;
     end

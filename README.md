@@ -240,8 +240,8 @@ Each is a patch that signoff applies to a copy, never a switch in the product:
   pull-down gates float. Caught by LVS.
 - tests/faults/search_compare.patch (signoff/masvarel.toml): the band search's last compare
   turned round, so that it keeps the neighbouring band farther from the target. Caught by
-  logic_bench: 112 failures in the fault's copy (CI run of commit bf150e3, on the band table
-  remade from the model bench of commit 4d973e1; 110 on the earlier table).
+  logic_bench: 159 failures in each of the ctrl bench's two runs (tb/ctrl.sh on a patched
+  copy of the present logic and band table).
 - tests/faults/bias_cap_digit.patch (signoff/masvarel.toml): the tail's quiet bias-line MIM
   typed 8 um square in place of 80 um. Caught by phase_noise: in the fault's copy it read
   -102.5, -108.4 and -100.5 dBc/Hz at typical, slow_cold and fast_hot (CI run of commit
@@ -290,7 +290,8 @@ extracts the cells and builds the control logic's simulation first, then prints 
 merges their fingers into build/merged, `make merge-check` compares each cell's own bench on
 the per-finger and merged netlists, and `make signoff` runs `signoff run` on the
 configuration. `make crossings`, `make mismatch`, `make schematic` and `make rf-loss` are the
-runs above, kept out of CI. .ci/run is the whole of CI: it installs what it uses, runs the
+runs above, kept out of CI. `make curves` runs the curve bench at the three corners and
+`make band-table` remakes the control logic's band table from its logs (doc/control-logic.md). .ci/run is the whole of CI: it installs what it uses, runs the
 tests, draws and extracts the cells, runs the merge check, and runs `signoff run` on every
 configuration in signoff/.
 
@@ -324,9 +325,10 @@ benches share no results.
 | model | AC runs of the held tank in every band at both ends of CTRL, .noise at the bias point, 34 transients | pn_dbc and each term, pn_spread_db, fc_error_pct | phase_noise, phase_noise_stretch, pn_spread, model_agreement |
 | bufloop | AC loop gain of the buffer's self-bias loop | pm_deg | buffer_stability |
 | gneg, coarse_ratio, span | one drawn cell alone (signoff/vco_*.toml) | see above | core_gneg, core_skew, coarse_on_off, coarse_skew, series_span, series_skew |
-| ctrl | Icarus: the band search on the band table at three corners, the registers, and the reset test | failures, reset_unknowns | logic_bench, logic_reset |
+| ctrl | Icarus: the band search on the transistors' tuning curves at three corners, with a 40 and a 100 MHz reference, the registers, and the reset test | failures, reset_unknowns | logic_bench, logic_reset |
 | flow | the control logic through the stock OpenROAD flow, timed at the slow and fast corners | setup_slack_ns, hold_slack_ns, violations | logic_setup, logic_hold, logic_route |
 | search | the whole band search by vco_ctrl with the transistor VCO at typical (`make search`, outside CI) | band, freq_ghz | none |
+| curve | every band at CTRL 0.2 to 1.0 V in 0.1 V steps, tail code 4, for the control logic's band table (`make curves`, outside CI) | f_bNN_cXpY_ghz | none |
 | rf-loss | osc and startup again on a copy of the extraction with the RF paths' wiring resistance (bench/rf_paths.txt, `make rf-loss`, outside CI) | the same figures with and without the wiring | none |
 | tail_noise | the tail alone: its output noise current at 1 MHz at tail codes 4 and 7 | noise_t4_pa, noise_t7_pa | none |
 | tail_settle | the tail alone at tail code 7: IREF on at 10 us, EN at 200 us, 20 ms | standby_settle_us, itail_ma, drift_pct, unsettled_pct | none |

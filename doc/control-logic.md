@@ -3,9 +3,10 @@
 vco_ctrl (rtl/vco_ctrl.sv) drives the macro's band code B[3:0], tail trim T[2:0] and tail
 enable EN, and finds the band for a wanted frequency by itself. It counts FDIV, the
 synthesizer's divided VCO clock at f_VCO / 32, over a fixed number of reference cycles and
-binary-searches the band with the PLL loop opened and CTRL held. The logic is synthesisable
-SystemVerilog for the kit's sg13g2_stdcell library. Routed, it holds 886 cells (105 of them
-flip-flops, 121 clock and repair buffers) in 12,516 um2 on a 211 um square die.
+binary-searches the band with the PLL loop opened and CTRL held at each end of its range in
+turn. The logic is synthesisable
+SystemVerilog for the kit's sg13g2_stdcell library. Routed, it holds 1036 cells (126 of them
+flip-flops, 130 clock and repair buffers) in 14,849 um2 on a 229 um square die.
 
 ## Ports
 
@@ -23,7 +24,8 @@ flip-flops, 121 clock and repair buffers) in 12,516 um2 on a 211 um square die.
 | b | output | 4 | band code to the macro (B[3:0], band 0 is the highest frequency) |
 | t | output | 3 | tail trim to the macro (T[2:0]) |
 | en | output | 1 | tail enable to the macro (EN) |
-| ctrl_hold | output | 1 | opens the PLL loop and holds CTRL at 0.6 V during the search (CTRL_HOLD) |
+| ctrl_hold | output | 1 | opens the PLL loop and holds CTRL during the search (CTRL_HOLD) |
+| ctrl_high | output | 1 | while ctrl_hold is high, the held CTRL: 1.0 V when high, 0.2 V when low; low whenever ctrl_hold is low |
 | busy | output | 1 | the search is running |
 
 ## Parameters
@@ -37,9 +39,8 @@ flip-flops, 121 clock and repair buffers) in 12,516 um2 on a 211 um square die.
 
 The FDIV counter wraps, so WINDOW x f_FDIV / f_ref must stay below 2^COUNT_BITS (4096). With
 the defaults that holds for every reference above 11.3 MHz. One count is 32 f_ref / WINDOW of
-VCO frequency (5 MHz at 40 MHz and WINDOW = 256). The ctrl bench runs at 40 MHz. The same
-testbench was also run at 100 MHz (its parameters REF_MHZ and WINDOW), outside CI, and passed
-with WINDOW = 256 and 640.
+VCO frequency (5 MHz at 40 MHz and WINDOW = 256). The ctrl bench runs the testbench at 40 MHz
+with WINDOW = 256 and at 100 MHz with WINDOW = 640, both 5 MHz a count.
 
 ## Registers and enable sequencing
 
@@ -59,33 +60,49 @@ through a two-flop synchronizer in each clock domain.
 ## Band search
 
 To tune to a frequency f, set target to round(f / 32 x WINDOW / f_ref), for example 980 for
-4.9 GHz at a 40 MHz reference, and pulse search while en is high. The search then runs as
-follows:
+4.9 GHz at a 40 MHz reference, and pulse search while en is high. The search counts every
+trial band twice, with CTRL held at 0.2 V and at 1.0 V, and compares the sum of the two counts
+with twice target. The sum is the count at the band's centre, the mean of its two ends. A
+count at one fixed CTRL would not do, because the varactors make the tuning curve far from
+linear in CTRL, and their flat band moves with temperature. At typical band 8 runs at 4.924,
+4.902, 4.868 and 4.814 GHz at CTRL 0.2, 0.6, 0.8 and 1.0 V (curve bench, Band table below), so
+a count at 0.6 V reads a band near its top. The search runs as follows:
 
-1. ctrl_hold and busy rise, and b goes to 8 (the MSB trial).
-2. After HOLD_WAIT cycles FDIV is counted over WINDOW reference cycles.
-3. A trial bit stays set if the count is at least target, because the frequency falls as b
-   rises. The next bit is then tried, BAND_WAIT cycles are waited and FDIV is counted again,
-   down to bit 0.
+1. ctrl_hold and busy rise with ctrl_high low, and b goes to 8 (the MSB trial).
+2. After HOLD_WAIT cycles FDIV is counted over WINDOW reference cycles. ctrl_high then
+   toggles, and after HOLD_WAIT more cycles FDIV is counted over WINDOW cycles at the other
+   end.
+3. A trial bit stays set if the sum is at least twice target, because the frequency falls as
+   b rises. The next band is counted first at the end where CTRL stands, after BAND_WAIT
+   cycles, then at the other end, down to bit 0.
 4. The search also counts the band next to the binary result, on the other side of the
-   target, and keeps whichever of the two counts lies nearer target. That band holds the
-   target nearest the middle of its CTRL range.
-5. b takes the chosen band, and ctrl_hold and busy fall on the same edge.
+   target, and keeps whichever of the two sums lies nearer twice target.
+5. b takes the chosen band, and ctrl_hold, ctrl_high and busy fall on the same edge.
 
-A search takes HOLD_WAIT + 3 + 5 WINDOW + 4 (BAND_WAIT + 3) reference cycles, 1343 cycles or
-33.6 us at 40 MHz with the defaults. If band 15 is kept, no neighbour is left to count and
-the search ends one window earlier. target must be held while busy is high.
+The kept band is the one whose centre lies nearest the wanted frequency, to within about a
+count. A wanted frequency between two band centres therefore lies inside the kept band by
+about half of the two bands' overlap, less a count. On the band tables of the three corners
+every target from 4.75 to 5.05 GHz lands at least 15.2% of the kept band's range inside its
+ends, and every target between two band centres at least 12.9% (Testbench, below).
+
+A search takes HOLD_WAIT + 3 + 10 WINDOW + 5 (HOLD_WAIT + 3) + 4 (BAND_WAIT + 3) reference
+cycles, 2798 cycles or 70.0 us at 40 MHz with the defaults. If band 15 is kept, no neighbour
+is left to count and the search ends 2 WINDOW + HOLD_WAIT + BAND_WAIT + 6 cycles earlier.
+target must be held while busy is high.
 
 ### CTRL hold
 
-A count is only valid at one fixed CTRL voltage, so the synthesizer must open the loop and
-hold CTRL at 0.6 V for as long as ctrl_hold is high. ctrl_hold rises on the first edge of the
-search, stays high through the last count, and falls when b holds the result. The hold drives
-CTRL through the loop filter's 1 kOhm and 20 pF, about 20 ns a time constant. A 0.4 V step
-needs 120 ns to come within 1 mV, and HOLD_WAIT = 32 gives 320 ns at 100 MHz (2.7 times
-that). After a band change X settles in 11.1 ns at slow_cold on the extracted cells (startup
-bench in the clean-clone CI run of commit 4d973e1, 11.09 ns), and BAND_WAIT = 4 gives 40 ns at
-100 MHz (3.6 times that). Both margins grow at a slower reference.
+A count is only valid at a fixed CTRL voltage, so the synthesizer must open the loop for as
+long as ctrl_hold is high, and hold CTRL at 1.0 V while ctrl_high is high and at 0.2 V while
+it is low. ctrl_hold rises on the first edge of the search with ctrl_high low, stays high
+through the last count, and falls with ctrl_high when b holds the result. ctrl_high changes
+once a band, between its two counts. The hold drives CTRL through the loop filter's 1 kOhm and
+20 pF, about 20 ns a time constant. The 0.8 V step between the ends needs 134 ns to come
+within 1 mV, and a step of up to 1.0 V from the loop's CTRL to 0.2 V at the start needs 138 ns.
+HOLD_WAIT = 32 gives 320 ns at 100 MHz (2.3 times the longer). After a band change X settles
+in 11.1 ns at slow_cold on the extracted cells (startup bench in the clean-clone CI run of
+commit 4d973e1, 11.09 ns), and BAND_WAIT = 4 gives 40 ns at 100 MHz (3.6 times that). Both
+margins grow at a slower reference.
 
 ### Clock crossing
 
@@ -100,73 +117,84 @@ within one FDIV period of each other, and the flow bounds that path to 5 ns.
 ## Testbench
 
 tb/vco_ctrl_tb.sv runs vco_ctrl in Icarus against a model of the VCO and the loop filter built
-from the band table (tb/band_table.svh). The reference runs at 40 MHz. FDIV is a clock with
-period 32 / f(b, CTRL), with f linear in CTRL between the table's ends at 0.2 and 1.0 V. While
-ctrl_hold is high CTRL relaxes to 0.6 V with a 20 ns time constant. While it is low the model
-is a closed loop: CTRL moves toward the voltage that puts the VCO on the wanted frequency in
-the present band, with a 2 us time constant, and stops at 0 V and 1.2 V.
+from the band table (tb/band_table.svh), each band's frequency at CTRL 0.2 to 1.0 V in 0.1 V
+steps on the extracted transistors. FDIV is a clock with period 32 / f(b, CTRL), with f linear
+in CTRL between the table's points and along its end segments beyond them. While ctrl_hold is
+high CTRL relaxes to 0.2 V or 1.0 V, as ctrl_high selects, with a 20 ns time constant. While
+it is low the model is a closed loop: CTRL moves toward the voltage that puts the VCO on the
+wanted frequency in the present band, with a 2 us time constant, and stops at 0 V and 1.2 V.
+The ctrl bench runs the testbench twice, with a 40 MHz reference and WINDOW = 256 and with a
+100 MHz reference and WINDOW = 640.
 
-At each of the corners typical, slow_cold and fast_hot the testbench searches 56 targets:
-4.75 to 5.05 GHz in 50 MHz steps, the midpoint between each pair of neighbouring band centres,
+At each of the corners typical, slow_cold and fast_hot the testbench searches 80 targets:
+4.75 to 5.05 GHz in 10 MHz steps, the midpoint between each pair of neighbouring band centres,
 the bottom of each band and the top of the band below, and targets 2% and 15% of the range
 inside the top of band 0 and the bottom of band 15. It checks the following:
 
-- The chosen band holds the target at a CTRL voltage at least 10% of that band's range from
-  each end (0.28 to 0.92 V). A target 2% inside either end of the whole range can't meet
-  that margin in any band, so it must land in band 0 or band 15 and inside 0.2 to 1.0 V.
-- ctrl_hold is high whenever busy is high, and over every count. CTRL is within 1 mV of 0.6 V
-  from before each count to its end, and b does not change during a count.
+- The chosen band holds the target at least 10% of that band's frequency range inside each of
+  its ends. A target 2% inside either end of the whole range can't meet that margin in any
+  band, so it must land in band 0 or band 15, inside its ends.
+- ctrl_hold is high whenever busy is high, and over every count, and ctrl_high is low
+  whenever ctrl_hold is low. CTRL is within 1 mV of the held end from before each count to
+  its end, and b does not change during a count.
+- The counts come in pairs, one band at both ends, and a search ends on a whole pair.
 - Each count starts at least 2 x 11.1 ns and BAND_WAIT cycles after the last band change, and
-  HOLD_WAIT cycles after ctrl_hold rose.
+  HOLD_WAIT cycles after ctrl_hold rose or ctrl_high last changed.
 - b, t and en reset to 0. The codes load on one edge and en follows one cycle later, also with
   load held for three cycles. Disabling drops en on the loading edge, and a search with en low
   does not start.
 - After the search ctrl_hold is low, t and en are unchanged, and b keeps the result. A load
   during a search ends it on the loading edge.
 
-The same 56 searches are then run at typical with the model's loop left closed (ctrl_hold
-ignored). At least one of them must miss the CTRL margin, or the testbench counts a failure,
+The same 80 searches are then run at typical with the model's loop left closed (ctrl_hold
+ignored). At least one of them must miss the margin, or the testbench counts a failure,
 because it could not tell a held search from an unheld one.
 
 tb/vco_ctrl_reset_tb.sv asserts rst_n with the clocks stopped and every input unknown, runs
-both clocks, releases the reset, and asserts it again in the middle of a search. It counts
-the output bits that are ever X or Z (reset_unknowns) and exits with an error on any, or on
-an output that is not 0.
+both clocks, releases the reset, and asserts it again in the middle of a search, while CTRL
+is held at its high end. It counts the output bits that are ever X or Z (reset_unknowns) and
+exits with an error on any, or on an output that is not 0.
 
-Both run with `make ctrl`, which is `signoff sim signoff/masvarel.toml ctrl --out build/ctrl`
-(command bench ctrl, tb/ctrl.sh). A run on the band table from the tune bench's extracted
-runs read the figures below. The table is now the model's (Band table, below), and the ctrl
-bench on it read failures = 0 and reset_unknowns = 0, and 112 failures with the logic fault
-applied to a copy (band table from the model bench of the clean-clone CI run of commit
-4d973e1, ctrl bench in the clean-clone CI run of commit bf150e3).
+All three run with `make ctrl`, which is `signoff sim signoff/masvarel.toml ctrl --out
+build/ctrl` (command bench ctrl, tb/ctrl.sh). Its last run, on the present logic and band
+table, read the figures below at both references.
 
-| Figure | Value | Row |
-|---|---|---|
-| failures | 0 | logic_bench |
-| reset_unknowns | 0 | logic_reset |
-| counts checked | 1114 | |
-| closed-loop searches that miss the margin | 23 of 56 | |
-| least distance of the needed CTRL from either end, targets not placed at the range's ends | 15.6% of the range, on the table of commit b0166ff | |
+| Figure | 40 MHz, WINDOW 256 | 100 MHz, WINDOW 640 | Row |
+|---|---|---|---|
+| failures | 0 | 0 | logic_bench |
+| reset_unknowns | 0 | | logic_reset |
+| counts checked | 3187 | 3187 | |
+| closed-loop searches that miss the margin | 41 of 80 | 39 of 80 | |
+| least share of the range inside the kept band's ends, targets 4.75 to 5.05 GHz | 15.2% (slow_cold, 5.04 GHz) | 15.2% (slow_cold, 5.04 GHz) | |
+| the same, every target not placed at the range's ends | 12.9% | 12.9% | |
 
-Both testbenches were also run once, outside CI, on the routed netlist (build/flow's
-6_final.v with the kit's cell models, no delays), and read reset_unknowns = 0 and
-failures = 0. The count-window checks were left out of that run, because they probe the RTL's
-counting signal, which the netlist does not keep.
+Both testbenches were also run once, outside CI, on the routed netlist of the present logic
+(build/flow's 6_final.v with the kit's cell models, no delays, 40 MHz and WINDOW = 256), and
+read reset_unknowns = 0 and failures = 0. The count-window and pairing checks were left out of
+that run, because they probe the RTL's counting signal, which the netlist does not keep.
 
 ### Band table
 
-tb/band_table.svh is generated by python/masvarel/band_table.py from one bench log a corner,
-which must print `f_bNN_c0p2_ghz` and `f_bNN_c1p0_ghz` for bands 00 to 15. A missing band end,
-a garbled line or a value that is not a positive number stops the generator, and the old
-table stays. `make band-table` reads the model bench's logs from the last whole run
-(build/signoff/masvarel/spec/model/CORNER/command.log). The committed table holds the model's
-frequencies from the model bench of the clean-clone CI run of commit 4d973e1 (`signoff run
-signoff/masvarel.toml`), and its header names that run.
-To take
-other logs, give them on the command line:
+tb/band_table.svh is generated by python/masvarel/band_table.py from the curve bench's log at
+each corner, which prints `f_bNN_cXpY_ghz` for bands 00 to 15 at CTRL 0.2 to 1.0 V in 0.1 V
+steps (`f_b08_c0p6_ghz` is band 8 at 0.6 V). The curve bench (python/masvarel/curve_bench.py)
+runs the tune bench's transient in every band at the nine points on the extracted cells, 144
+runs a corner on eight workers. A missing point, a garbled line, a value that is not a
+positive number, or a band whose frequency does not fall at every step stops the generator,
+and the old table stays. Run the curves and remake the table with
 
 ```
-make band-table BAND_LOGS="typical=LOG slow_cold=LOG fast_hot=LOG"
+make curves
+make band-table RUN_NAME="the command and commit of the curve runs"
+```
+
+`make curves` takes about 7 minutes a corner at typical on eight free cores. The committed
+table comes from `signoff sim signoff/masvarel.toml curve` at each corner on commit e9e1785
+with the curve bench added, whose extracted cells are those of the present design, and its
+header names that run. To take other logs, give them on the command line:
+
+```
+make band-table RUN_NAME="..." BAND_LOGS="typical=LOG slow_cold=LOG fast_hot=LOG"
 ```
 
 ## Flow
@@ -200,17 +228,18 @@ The flow's `make lvs` fails as installed, so it is not run, and the routed logic
 KLayout's DRC of the GDS is not run either. Violations count the detailed router's final
 DRC violations and check_antennas on the final design.
 
-The last three runs (`signoff sim signoff/masvarel.toml flow`, routed layout, 2.3 to 3.3
-minutes on two cores) each read:
+The last run (`signoff sim signoff/masvarel.toml flow`, routed layout, on the present logic)
+read:
 
 | Figure | Value | Row |
 |---|---|---|
-| setup_slack_ns | 1.922 (slow) | logic_setup |
-| hold_slack_ns | 0.105 (fast) | logic_hold |
+| setup_slack_ns | 1.263 (slow) | logic_setup |
+| hold_slack_ns | 0.115 (fast) | logic_hold |
 | violations | 0 | logic_route |
 
 ## Planted fault
 
 tests/faults/search_compare.patch turns the last compare of the search round, so that the
-neighbour whose count is farther from the target is kept. The ctrl bench catches it through
-logic_bench (112 failures when applied to a copy, on the present band table).
+neighbour whose pair of counts is farther from the target is kept. The ctrl bench catches it
+through logic_bench (159 failures in each of its two runs when applied to a copy, on the
+present logic and band table, tb/ctrl.sh run by hand on the patched copy).

@@ -104,17 +104,27 @@ doc/control-logic.md. You load the band, trim and enable codes together on one r
 edge, and EN follows one reference cycle after the codes. For a band search you set the
 target count, the FDIV count over WINDOW reference cycles at the wanted frequency, and pulse
 search while EN is high. FDIV is f_VCO / 32 from your divider chain. The logic then raises
-ctrl_hold, on which you must open the PLL loop and hold CTRL at 0.6 V, counts FDIV in each
-trial band, and keeps the band whose count lies nearest the target.
+ctrl_hold, on which you must open the PLL loop and hold CTRL at 0.2 V while ctrl_high is low
+and at 1.0 V while it is high. It counts FDIV in each trial band at both ends of CTRL and
+keeps the band whose centre, the mean of the two counts, lies nearest the target. A wanted
+frequency between two band centres then lies inside the kept band by about half of the two
+bands' overlap, less a count. With one count at 5 MHz of VCO frequency (40 MHz and
+WINDOW = 256, or 100 MHz and WINDOW = 640), every target from 4.75 to 5.05 GHz lands at least
+15.2% of the kept band's range inside its ends on the extracted transistors' tuning curves at
+typical, slow_cold and fast_hot (ctrl bench). A search takes 2798 reference cycles with the
+defaults, 70.0 us at 40 MHz.
 
 | Figure | Value | Run |
 |---|---|---|
-| logic_bench: failed checks, 56 targets at each corner's band table | 0 | ctrl bench (Icarus, RTL) |
+| logic_bench: failed checks, 80 targets at each corner's band table, at 40 and 100 MHz | 0 | ctrl bench (Icarus, RTL) |
 | logic_reset: outputs unknown after reset | 0 | ctrl bench (Icarus, RTL) |
-| logic_setup: worst setup slack, slow and fast corners, 5% derate | 1.922 ns | flow bench (routed, OpenROAD) |
-| logic_hold: worst hold slack, slow and fast corners, 5% derate | 0.105 ns | flow bench (routed, OpenROAD) |
+| logic_setup: worst setup slack, slow and fast corners, 5% derate | 1.263 ns | flow bench (routed, OpenROAD) |
+| logic_hold: worst hold slack, slow and fast corners, 5% derate | 0.115 ns | flow bench (routed, OpenROAD) |
 | logic_route: routing and antenna violations | 0 | flow bench (routed, OpenROAD) |
-| cells, routed | 886 (105 flip-flops) | flow bench |
+| cells, routed | 1036 (126 flip-flops) | flow bench |
+
+These figures are from `signoff sim signoff/masvarel.toml ctrl` and `... flow` on the present
+logic, outside a whole run.
 
 The clocks are timed at their highest rates, clk_ref at 100 MHz and FDIV at 180 MHz. The
 flow's own `make lvs` fails as installed on this machine, so the routed logic has no LVS
@@ -126,19 +136,15 @@ first, then band 8 and tail code 4 while the oscillator runs.
 
 `make search` runs the whole search with the transistor VCO at typical, outside CI, on the
 extracted cells: vco_ctrl in Icarus, FDIV from OUTP through a divide-by-32 of XSPICE
-flip-flops, a 100 MHz reference, WINDOW = 32 reference cycles (320 ns, so one count is
-100 MHz of VCO frequency) and a target of 49 counts for 4.9 GHz. CTRL stays at the bench's
-0.6 V throughout, so this run does not exercise the hold itself, which the ctrl bench checks.
-It has not been run on the present extraction. Its last finished run, made on the previous
-tail (legs switched at their gates) and the extraction of that time, counted
-bands 8, 12, 10 and 9, then band 8 again as the neighbour, and kept band 8, which runs at
-4.904 GHz at CTRL 0.6 V. That is a hit: band 8 holds 4.9 GHz inside
-its CTRL range at typical (4.809 to 4.926 GHz in the tune bench). The run took 2 hours of one
-core for 2.45 us of simulated time. A rerun on the present tail, started beside the CI, crossings and
-mismatch runs, stopped at the bench's 150-minute time-out with 1.9 of its 2.45 us simulated:
-it had counted bands 8, 12, 10 and 9, the same order as before, and had loaded band 8 again
-for the neighbour's count. Its result was not reached, so the hit above is from the previous
-tail.
+flip-flops, a 100 MHz reference, WINDOW = 32 reference cycles (320 ns) and a target of 49
+counts for 4.9 GHz. One count is then 100 MHz of VCO frequency, more than a band step (51 to
+90 MHz at typical), so two neighbouring bands can read the same count, and which of them is
+kept depends on the counts' phase. CTRL stays at the bench's 0.6 V throughout, so both counts
+of a band read the same frequency, and the run exercises neither the hold nor the comparison
+of band centres, which the ctrl bench checks. Its band shows that the search runs to its end
+with the transistor VCO, and is not a check of the band that the search keeps. It has not
+been run on the present logic, which needs 5.8 us of simulated time (the bench's limit is 360
+minutes). Its last finished run, on an earlier logic, tail and extraction, kept band 8.
 
 ## Tuning
 
@@ -319,9 +325,9 @@ from the sign-off run and the project's pending list. The stretch row gates noth
 | rf-wiring-share | pending | the drawn RF wiring in series with the tank capacitors is 9.0% of the tank's loss at band 15 and 4.5% at band 0, against the 5% aimed at, after three attempts on the coarse array (design notes: RF path resistance; Coarse wiring, the third attempt); the figure is counted by hand and no row simulates it (make rf-loss runs it outside CI) |
 <!-- generated by doc/plots.py, open: end -->
 
-Not run on the present extraction: the whole search with the transistor VCO (`make search`,
-its last run on the present tail stopped at its time-out, above) and the trim with the RF
-paths' wiring resistance. The listed-miss fault tests/faults/tail_leg_width.patch was run once
+Not run on the present logic and extraction: the whole search with the transistor VCO (`make
+search`, above). Not run on the present extraction: the trim with the RF paths' wiring
+resistance. The listed-miss fault tests/faults/tail_leg_width.patch was run once
 outside CI and stopped on an unsettled reading at fast_hot (signoff/pending). Standby
 current is not a figure of any testbench.
 

@@ -680,3 +680,32 @@ where the trimmed transistors swing 0.62 V at code 4), so the model takes the hi
 every corner, and the highest code now carries 13.5 units where it carried 15. The binding
 row keeps 2.8 dB of margin. Phase noise taken from the oscillating state would remove the
 amplitude estimate and is not built yet.
+
+### Band search kept a band that could not reach the target
+The ctrl testbench modelled each band as linear in CTRL between its two ends, so the count at
+the 0.6 V hold always read the band's centre. On the extracted transistors the varactors' C-V
+is steep near 1.0 V and f(0.6 V) lies near the top of each band: at typical band 8 runs at
+4.924, 4.902, 4.868 and 4.814 GHz at CTRL 0.2, 0.6, 0.8 and 1.0 V (curve bench). For a target
+just above a band's top that band's count was the nearer, and it was kept. The curve bench now
+reads every band at nine CTRL points and the testbench interpolates between them, searches
+4.75 to 5.05 GHz in 10 MHz steps and runs at 40 MHz (WINDOW 256) and 100 MHz (WINDOW 640). On
+the logic as it was it read 78 and 79 failures: at 40 MHz 4, 7 and 1 of the 31 targets landed
+outside the kept band at typical, slow_cold and fast_hot, the worst 17.5% of the band's range
+outside at slow_cold.
+
+A fixed hold voltage nearer the band's centre was tried first, in a short script outside the
+project that replays the search on the curves with random count phases and 1 MHz targets. The
+hold voltages that kept every target 10% inside its band ran 0.78 to 0.82 V at typical, 0.82
+to 0.83 V at slow_cold and 0.74 to 0.81 V at fast_hot. No voltage served all three, because
+the flat band moves with temperature. The search now counts each band at both ends (ctrl_high
+selects 0.2 or 1.0 V for the synthesizer's hold) and compares the sum with twice the target,
+which compares band centres whatever the curve's shape. The second window starts its count at
+the first one's, so the compare path has one more bit and no adder. The search takes 2798
+reference cycles with the defaults, where it took 1343. The ctrl bench now reads 0 failures at
+both references, every target from 4.75 to 5.05 GHz at least 15.2% of the range inside the
+kept band (slow_cold, 5.04 GHz), and the logic fault 159 failures in each run. Setup slack at
+the slow corner fell from 1.922 to 1.263 ns and the routed cells rose from 886 to 1036.
+
+`make search` needs 5.8 us of simulated time on the present logic and was not rerun. The
+production trim (python/masvarel/trim.py) also picks its band from readings at CTRL 0.6 V, for
+4.9 GHz only. It was not checked against the curves.
