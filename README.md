@@ -71,7 +71,7 @@ capacitance and every parameter it writes (pre_layout=0 on each MOS), with each 
 fingers written as m copies of one finger (layout/merge_fingers.py), which simulate exactly as
 Magic's separate fingers. vco_tail, vco_buf and the inductor are not drawn and are simulated
 from their SPICE netlists. The table is the last whole run, `signoff run
-signoff/masvarel.toml` in the clean-clone CI run of commit 4d973e1, which writes the same
+signoff/masvarel.toml` in the clean-clone CI run of commit 40542c3, which writes the same
 figures to build/signoff/masvarel/spec/values.csv and judges them against the specification's
 limits. That file's netlist column reads "schematic" for these rows, while the run's
 cells.spice holds the three extracted cells and its notes name vco_tail and vco_buf as the
@@ -97,8 +97,8 @@ signoff/masvarel.toml BENCH --corner CORNER`.
 | model_agreement | largest band-centre error, % | 0.901 | 0.871 | 0.960 | at most 1.5 | model | model against extracted transistors |
 | logic_bench | failed checks | 0 | | | 0 | ctrl | RTL in Icarus |
 | logic_reset | outputs unknown after reset | 0 | | | 0 | ctrl | RTL in Icarus |
-| logic_setup | worst setup slack, slow and fast, 5% derate, ns | 1.922 | | | at least 0 | flow | routed logic |
-| logic_hold | worst hold slack, slow and fast, 5% derate, ns | 0.105 | | | at least 0 | flow | routed logic |
+| logic_setup | worst setup slack, slow and fast, 5% derate, ns | 1.263 | | | at least 0 | flow | routed logic |
+| logic_hold | worst hold slack, slow and fast, 5% derate, ns | 0.115 | | | at least 0 | flow | routed logic |
 | logic_route | routing and antenna violations | 0 | | | 0 | flow | routed logic |
 
 Every binding row is met at the three corners: the transistors' rows on the extraction, the
@@ -240,8 +240,8 @@ Each is a patch that signoff applies to a copy, never a switch in the product:
   pull-down gates float. Caught by LVS.
 - tests/faults/search_compare.patch (signoff/masvarel.toml): the band search's last compare
   turned round, so that it keeps the neighbouring band farther from the target. Caught by
-  logic_bench: 159 failures in each of the ctrl bench's two runs (tb/ctrl.sh on a patched
-  copy of the present logic and band table).
+  logic_bench: 159 failures in each of the ctrl bench's two runs in the fault's copy
+  (clean-clone CI run of commit 40542c3).
 - tests/faults/bias_cap_digit.patch (signoff/masvarel.toml): the tail's quiet bias-line MIM
   typed 8 um square in place of 80 um. Caught by phase_noise: in the fault's copy it read
   -102.5, -108.4 and -100.5 dBc/Hz at typical, slow_cold and fast_hot (CI run of commit
@@ -256,12 +256,12 @@ Each is a patch that signoff applies to a copy, never a switch in the product:
 
 ### Verdict
 
-The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit 4d973e1
+The last whole run of signoff/masvarel.toml, in the clean-clone CI run of commit 40542c3
 (`.ci/run` with an empty HOME), reads SIGNOFF PASS: every row above is met at its corners on
 the true extraction and each of its three planted faults is caught. signoff/pending holds the
 listed model fault, which no check runs, and the RF wiring aim. The drawn cells' own
-configurations read SIGNOFF PASS in the same run, and the clean-clone CI run of commit
-bf150e3, which differs from it only in documents, read the same figures. The stretch row for phase noise is printed
+configurations read SIGNOFF PASS in the same run. Every analog figure is the same as in the
+clean-clone CI run of commit 4d973e1, whose circuit is the same. The stretch row for phase noise is printed
 and gates nothing. Two aims that no row judges are missed: all RF wiring at most 5% of the
 tank's loss (9.0% at band 15 after three attempts, with the varactor well 10.4% more), and a
 least overlap of 50% (35.5% at slow_cold). The trimmed swing keeps at least 43 mV inside its
@@ -298,12 +298,11 @@ configuration in signoff/.
 ## CI time
 
 CI aims at 30 minutes on 8 cores and does not reach it. The last whole CI run, `.ci/run` on a
-clean clone of commit d23d428 with nothing beside it, took 35 minutes (2077 s): 1372 s for the
-rows of signoff/masvarel.toml and 638 s for its three faults, nearly all of it the model
-fault's (2250 s for commit bf150e3, with the same figures). The tests, drawing, extraction and merge check take under a minute, and the drawn
-cells' own configurations 20 s together. It read the same figure for every row as the
-clean-clone CI run of commit 4d973e1 (the same circuit), which took 4282 s beside the
-crossings, mismatch, rf-loss and schematic runs.
+clean clone of commit 40542c3 with nothing beside it, took 41 minutes (2485 s): 1645 s for the
+rows of signoff/masvarel.toml and 761 s for its three faults.
+The tests, drawing, extraction and merge check take under a minute, and the drawn cells' own
+configurations about 50 s together. The ctrl bench runs its testbench twice on the transistors'
+tuning curves, about 2 minutes of one core, and the logic fault runs it again.
 
 Each ngspice run uses one thread, signoff runs up to eight jobs at once, and the model bench
 runs up to five ngspice runs of its own. The rows start in the specification's order, up to

@@ -4,9 +4,9 @@ vco_ctrl (rtl/vco_ctrl.sv) drives the macro's band code B[3:0], tail trim T[2:0]
 enable EN, and finds the band for a wanted frequency by itself. It counts FDIV, the
 synthesizer's divided VCO clock at f_VCO / 32, over a fixed number of reference cycles and
 binary-searches the band with the PLL loop opened and CTRL held at each end of its range in
-turn. The logic is synthesisable
-SystemVerilog for the kit's sg13g2_stdcell library. Routed, it holds 1036 cells (126 of them
-flip-flops, 130 clock and repair buffers) in 14,849 um2 on a 229 um square die.
+turn. The logic is synthesisable SystemVerilog for the kit's sg13g2_stdcell library. Routed,
+it holds 1036 cells (126 of them flip-flops, 130 clock and repair buffers) in 14,849 um2 on a
+229 um square die.
 
 ## Ports
 
@@ -33,14 +33,14 @@ flip-flops, 130 clock and repair buffers) in 14,849 um2 on a 229 um square die.
 | Parameter | Default | Meaning |
 |---|---|---|
 | WINDOW | 256 | reference cycles in one FDIV count |
-| COUNT_BITS | 12 | width of the FDIV counter and of target |
+| COUNT_BITS | 12 | width of target; the FDIV counter is one bit wider |
 | BAND_WAIT | 4 | reference cycles from a band change to the first counted FDIV edge |
-| HOLD_WAIT | 32 | reference cycles from ctrl_hold rising to the first counted FDIV edge |
+| HOLD_WAIT | 32 | reference cycles from ctrl_hold rising, or ctrl_high changing, to the first counted FDIV edge |
 
-The FDIV counter wraps, so WINDOW x f_FDIV / f_ref must stay below 2^COUNT_BITS (4096). With
+The FDIV counter wraps over the two windows of a band, so WINDOW x f_FDIV / f_ref must stay
+below 2^COUNT_BITS (4096). With
 the defaults that holds for every reference above 11.3 MHz. One count is 32 f_ref / WINDOW of
-VCO frequency (5 MHz at 40 MHz and WINDOW = 256). The ctrl bench runs the testbench at 40 MHz
-with WINDOW = 256 and at 100 MHz with WINDOW = 640, both 5 MHz a count.
+VCO frequency (5 MHz at 40 MHz and WINDOW = 256).
 
 ## Registers and enable sequencing
 
@@ -53,7 +53,7 @@ with WINDOW = 256 and at 100 MHz with WINDOW = 640, both 5 MHz a count.
 When load is high at a clk_ref edge (edge k), b and t take band_set and trim_set at that edge
 and en rises at edge k+1, so the codes settle before the tail starts. Loading with
 enable_set low drops en at edge k. A load with new codes while en is high keeps en high. A
-load also ends a search that is running, with ctrl_hold and busy low at edge k. The reset
+load also ends a search that is running, with ctrl_hold, ctrl_high and busy low at edge k. The reset
 puts every output at 0 at once, whatever the clocks and inputs are doing, and releases
 through a two-flop synchronizer in each clock domain.
 
@@ -83,7 +83,8 @@ The kept band is the one whose centre lies nearest the wanted frequency, to with
 count. A wanted frequency between two band centres therefore lies inside the kept band by
 about half of the two bands' overlap, less a count. On the band tables of the three corners
 every target from 4.75 to 5.05 GHz lands at least 15.2% of the kept band's range inside its
-ends, and every target between two band centres at least 12.9% (Testbench, below).
+ends, and every other target of the testbench that is not placed at the range's ends at least
+12.9% (Testbench, below).
 
 A search takes HOLD_WAIT + 3 + 10 WINDOW + 5 (HOLD_WAIT + 3) + 4 (BAND_WAIT + 3) reference
 cycles, 2798 cycles or 70.0 us at 40 MHz with the defaults. If band 15 is kept, no neighbour
@@ -124,7 +125,7 @@ high CTRL relaxes to 0.2 V or 1.0 V, as ctrl_high selects, with a 20 ns time con
 it is low the model is a closed loop: CTRL moves toward the voltage that puts the VCO on the
 wanted frequency in the present band, with a 2 us time constant, and stops at 0 V and 1.2 V.
 The ctrl bench runs the testbench twice, with a 40 MHz reference and WINDOW = 256 and with a
-100 MHz reference and WINDOW = 640.
+100 MHz reference and WINDOW = 640, both 5 MHz of VCO frequency a count.
 
 At each of the corners typical, slow_cold and fast_hot the testbench searches 80 targets:
 4.75 to 5.05 GHz in 10 MHz steps, the midpoint between each pair of neighbouring band centres,
@@ -156,8 +157,8 @@ is held at its high end. It counts the output bits that are ever X or Z (reset_u
 exits with an error on any, or on an output that is not 0.
 
 All three run with `make ctrl`, which is `signoff sim signoff/masvarel.toml ctrl --out
-build/ctrl` (command bench ctrl, tb/ctrl.sh). Its last run, on the present logic and band
-table, read the figures below at both references.
+build/ctrl` (command bench ctrl, tb/ctrl.sh). In the clean-clone CI run of commit 40542c3
+it read the figures below at both references.
 
 | Figure | 40 MHz, WINDOW 256 | 100 MHz, WINDOW 640 | Row |
 |---|---|---|---|
@@ -228,8 +229,7 @@ The flow's `make lvs` fails as installed, so it is not run, and the routed logic
 KLayout's DRC of the GDS is not run either. Violations count the detailed router's final
 DRC violations and check_antennas on the final design.
 
-The last run (`signoff sim signoff/masvarel.toml flow`, routed layout, on the present logic)
-read:
+The flow bench in the clean-clone CI run of commit 40542c3 read:
 
 | Figure | Value | Row |
 |---|---|---|
@@ -241,5 +241,5 @@ read:
 
 tests/faults/search_compare.patch turns the last compare of the search round, so that the
 neighbour whose pair of counts is farther from the target is kept. The ctrl bench catches it
-through logic_bench (159 failures in each of its two runs when applied to a copy, on the
-present logic and band table, tb/ctrl.sh run by hand on the patched copy).
+through logic_bench (159 failures in each of its two runs in the fault's copy, clean-clone CI
+run of commit 40542c3).

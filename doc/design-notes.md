@@ -701,10 +701,11 @@ the flat band moves with temperature. The search now counts each band at both en
 selects 0.2 or 1.0 V for the synthesizer's hold) and compares the sum with twice the target,
 which compares band centres whatever the curve's shape. The second window starts its count at
 the first one's, so the compare path has one more bit and no adder. The search takes 2798
-reference cycles with the defaults, where it took 1343. The ctrl bench now reads 0 failures at
-both references, every target from 4.75 to 5.05 GHz at least 15.2% of the range inside the
-kept band (slow_cold, 5.04 GHz), and the logic fault 159 failures in each run. Setup slack at
-the slow corner fell from 1.922 to 1.263 ns and the routed cells rose from 886 to 1036.
+reference cycles with the defaults, where it took 1343. In the clean-clone CI run of commit
+40542c3 the ctrl bench read 0 failures at both references, every target from 4.75 to 5.05 GHz
+at least 15.2% of the range inside the kept band (slow_cold, 5.04 GHz), and the logic fault
+159 failures in each run. Setup slack at the slow corner fell from 1.922 to 1.263 ns and the
+routed cells rose from 886 to 1036.
 
 `make search` needs 5.8 us of simulated time on the present logic and was not rerun. The
 production trim (python/masvarel/trim.py) also picks its band from readings at CTRL 0.6 V, for
