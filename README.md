@@ -282,9 +282,9 @@ make osc     # the oscillator at typical: prints frequency, swing and power
 make test    # the measurement, trim and finger-merge tests (pytest)
 ```
 
-Both were run on a fresh clone with an empty HOME (commit 3244e8c): `make osc` draws and
+Both were run on a fresh clone with an empty HOME (commit 1fc4bbc): `make osc` draws and
 extracts the cells and builds the control logic's simulation first, then prints band 8 at
-4.901 GHz, and `make test` passes 153 tests.
+4.901 GHz, and `make test` passes 156 tests.
 
 `make layout` draws the three cells into build/layout, `make extracted` extracts them and
 merges their fingers into build/merged, `make merge-check` compares each cell's own bench on
