@@ -7,6 +7,7 @@ from pathlib import Path
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 BANDS = 16
+# The varactors' C-V bends most near 1.0 V, so the curve bench reads every 0.1 V.
 CTRL_POINTS = tuple(round(0.2 + 0.1 * step, 1) for step in range(9))
 POINTS = tuple(f"c{ctrl:.1f}".replace(".", "p") for ctrl in CTRL_POINTS)
 NAME = re.compile(r"f_b\d+_c\d+p\d+_ghz")

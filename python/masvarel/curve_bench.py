@@ -6,10 +6,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from masvarel import meas, model  # noqa: E402
+from masvarel.band_table import CTRL_POINTS  # noqa: E402
 from masvarel.model_bench import TAIL_CODE, Bench, BenchError, _environment, _label  # noqa: E402
 
-# The varactors' C-V bends most near 1.0 V, so the curve is read every 0.1 V.
-CTRL_POINTS = tuple(round(0.2 + 0.1 * step, 1) for step in range(9))
 WORKERS = 8
 
 
@@ -22,7 +21,7 @@ def main():
     finally:
         bench.stop()
 
-    # print each reading and the band's frequency range
+    # print each reading under the band table's name
     for band in range(16):
         for ctrl in CTRL_POINTS:
             label = _label(band, ctrl)

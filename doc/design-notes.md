@@ -710,3 +710,12 @@ routed cells rose from 886 to 1036.
 `make search` needs 5.8 us of simulated time on the present logic and was not rerun. The
 production trim (python/masvarel/trim.py) also picks its band from readings at CTRL 0.6 V, for
 4.9 GHz only. It was not checked against the curves.
+
+### Testbench hung before its first check
+The first run of the ctrl testbench on the nine-point table printed nothing and grew past
+1.8 GB. The FDIV clock started at time 0, before the band table was loaded, and an empty table
+gave a period of 0 / 0, so the clock looped at time 0. FDIV now starts once the table has been
+loaded and checked. The next run stopped every search at the testbench's cycle limit of
+8 (WINDOW + 64), which the two counts a band outgrow. The limit is now 16 (WINDOW + 64), still
+a count of cycles.
+
