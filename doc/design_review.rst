@@ -5,7 +5,7 @@ The plan's review worked concrete cases through the plan by hand before design w
 (R1 to R9), and a second reading of the plan added cases S1 to S4. Neither was simulated.
 A second review of the first circuit at conditions outside its corners added R10 to R18, and a
 review of the signed-off layouts and their extraction added R19 to R24, and the band search
-run on the transistors' tuning curves added R25.
+run on the transistors' tuning curves added R25, and a reading of the model's documents R26.
 Each case was then run here on the shortest bench that shows it, the model's and the control
 logic's once those parts were built. The table keeps each
 finding with its failing case, its severity, the fix taken (or the reason for none) and the
@@ -297,3 +297,9 @@ test or run that now covers it. Every run named here is part of
      - high
      - Each band is counted at CTRL 0.2 and 1.0 V, sums compared.
      - ctrl bench on the transistors' curves, 40 and 100 MHz.
+   * - R26
+     - pn_spread takes the trimmed band's pushing for all 16 bands, so it leaves out the
+       tail's FM change between bands.
+     - medium
+     - The README and datasheet say so beside the figure.
+     - None: documents only.

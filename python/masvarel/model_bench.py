@@ -618,7 +618,7 @@ def measure(bench):
     tail_hz_a = model.tail_gain(f_first, i_first, f_second, i_second)
     _say("df_ditail_mhz_ma", tail_hz_a / 1e9)
 
-    # phase noise in every band
+    # phase noise in every band, each with the trimmed band's pushing (measured there alone)
     per_band = []
     for b in range(16):
         estimate = phase_noise(noise[f"c{b:02d}"], model.centre(f_low[b], f_high[b]), model.kvco(f_low[b], f_high[b]), tail_hz_a, temperature)

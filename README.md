@@ -93,7 +93,7 @@ signoff/masvarel.toml BENCH --corner CORNER`.
 | buffer_stability | phase margin of the bias loop, deg | 69.8 | 60.5 | 78.0 | at least 45 | bufloop | schematic: vco_buf alone, not drawn |
 | phase_noise | at 1 MHz from 4.9 GHz, dBc/Hz | -109.9 | -108.8 | -109.6 | at most -106 | model | model, extracted loading and .noise |
 | phase_noise_stretch | the same, dBc/Hz | -109.9 | -108.8 | -109.6 | at most -110 (stretch) | model | model |
-| pn_spread | spread across bands, dB | 0.686 | 0.808 | 0.567 | at most 6 | model | model |
+| pn_spread | spread across bands, trimmed band's pushing in all 16, dB | 0.686 | 0.808 | 0.567 | at most 6 | model | model |
 | model_agreement | largest band-centre error, % | 0.901 | 0.871 | 0.960 | at most 1.5 | model | model against extracted transistors |
 | logic_bench | failed checks | 0 | | | 0 | ctrl | RTL in Icarus |
 | logic_reset | outputs unknown after reset | 0 | | | 0 | ctrl | RTL in Icarus |
@@ -102,22 +102,25 @@ signoff/masvarel.toml BENCH --corner CORNER`.
 | logic_route | routing and antenna violations | 0 | | | 0 | flow | routed logic |
 
 Every binding row is met at the three corners: the transistors' rows on the extraction, the
-model's phase_noise, pn_spread and model_agreement, and the control logic's rows. The stretch
-row for phase noise, which gates nothing, is missed by 0.1, 0.4 and 1.2 dB at typical,
-fast_hot and slow_cold. It was met at typical (-110.2 dBc/Hz) before the tail's trim step was
-halved: the model picks the tail code whose modelled amplitude is nearest 0.6 V, it picks the
-highest code at every corner, and that code now carries 13.5 units, not 15. Both ends keep at
-least 275 MHz of coverage at the three corners (the low end at fast_hot), and start-up in band
-15 takes 7.3 ns at slow_cold. The trim, aiming at 0.62 V, picked band 7 and tail code 4 at
-typical and on the slow process and band 8 and tail code 5 on the fast one, each at 27 C and
-1.2 V on its process. The swing and power above are those
-codes at the corner's own temperature and supply. The osc bench loads its codes and EN
-through the control logic (vco_ctrl in Icarus, d_cosim): band 0 and tail code 7 first, then
-band 8 and tail code 4 while the oscillator runs. Its other figures: power 4.00, 2.81 and
-5.73 mW at band 8 and tail code 4, and the off switches' largest gate-to-drain voltage 0.98,
-0.85 and 1.11 V in the worst legal state (band 0, tail code 7, from EN), against the kit's
-1.5 V. In the startup bench at slow_cold, band 0 starts in 3.9 ns, the first-period amplitude
-of band 15 is 0.59 mV, and after a change from band 0 to band 15 X settles in 11.1 ns.
+model's phase_noise, pn_spread and model_agreement, and the control logic's rows. The model
+measures the frequency pushing, df/dI_tail, in the trimmed band alone and takes it for all 16
+bands, so pn_spread leaves out the change of the tail's FM term from band to band; at typical
+that term is 2.3 dB under the tank's own, and the spread does not bound how far the phase
+noise moves between bands. The stretch row for phase noise, which gates nothing, is missed by
+0.1, 0.4 and 1.2 dB at typical, fast_hot and slow_cold. It was met at typical (-110.2 dBc/Hz)
+before the tail's trim step was halved: the model picks the tail code whose modelled amplitude
+is nearest 0.6 V, it picks the highest code at every corner, and that code now carries 13.5
+units, not 15. Both ends keep at least 275 MHz of coverage at the three corners (the low end
+at fast_hot), and start-up in band 15 takes 7.3 ns at slow_cold. The trim, aiming at 0.62 V,
+picked band 7 and tail code 4 at typical and on the slow process and band 8 and tail code 5 on
+the fast one, each at 27 C and 1.2 V on its process. The swing and power above are those codes
+at the corner's own temperature and supply. The osc bench loads its codes and EN through the
+control logic (vco_ctrl in Icarus, d_cosim): band 0 and tail code 7 first, then band 8 and
+tail code 4 while the oscillator runs. Its other figures: power 4.00, 2.81 and 5.73 mW at band
+8 and tail code 4, and the off switches' largest gate-to-drain voltage 0.98, 0.85 and 1.11 V
+in the worst legal state (band 0, tail code 7, from EN), against the kit's 1.5 V. In the
+startup bench at slow_cold, band 0 starts in 3.9 ns, the first-period amplitude of band 15 is
+0.59 mV, and after a change from band 0 to band 15 X settles in 11.1 ns.
 
 The extraction is the drawn one since the merge keeps pre_layout=0 and writes m copies (design
 notes, The merge simulated a different extraction). `make merge-check`, in CI, runs each drawn
